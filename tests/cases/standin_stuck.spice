@@ -1,0 +1,6 @@
+* Stand-in for the comparator whose output never flips, for tests of the threshold search only.
+.subckt comparator vdd vss inp inn tbp tbn clk ibias sel_chan sel_bus q qb
+rq q vss 100
+rqb qb vdd 100
+rbias ibias vss 100k
+.ends comparator

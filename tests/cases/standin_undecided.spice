@@ -1,0 +1,8 @@
+* Stand-in for the comparator that stays metastable, for tests of the threshold search only.
+.subckt comparator vdd vss inp inn tbp tbn clk ibias sel_chan sel_bus q qb
+rq1 q vdd 1k
+rq2 q vss 1k
+rqb1 qb vdd 1k
+rqb2 qb vss 1k
+rbias ibias vss 100k
+.ends comparator

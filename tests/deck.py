@@ -1,0 +1,60 @@
+"""Runs a project bench on a stand-in circuit with ngspice, at the typical corner."""
+
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+MODELS = KIT / "libs.tech" / "ngspice" / "models"
+OSDI = KIT / "libs.tech" / "ngspice" / "osdi"
+CELLS = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+
+TYPICAL = [
+    f".lib {MODELS}/cornerMOSlv.lib mos_tt",
+    f".lib {MODELS}/cornerRES.lib res_typ",
+    f".lib {MODELS}/cornerCAP.lib cap_typ",
+    ".temp 27",
+    ".param vdd=1.2",
+]
+
+FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
+
+
+def run_bench(bench, dut, params=None, timeout=600):
+    """Runs benches/BENCH.sp with the comparator replaced by the stand-in file DUT.
+
+    Returns the figures printed as "name = value" and the whole log.
+    """
+    if shutil.which("ngspice") is None:
+        raise RuntimeError("ngspice is not installed")
+    lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+    body = [line for line in lines[1:] if not line.startswith(".include circuits/")]
+    if len(body) == len(lines) - 1:
+        raise RuntimeError(f"{bench}.sp includes no circuit to replace")
+    extra = [f".param {name}={value}" for name, value in (params or {}).items()]
+    deck = [lines[0], *TYPICAL, f".include {CELLS}", f".include {Path(dut).resolve()}", *extra, *body]
+    with tempfile.TemporaryDirectory() as folder:
+        folder = Path(folder)
+        (folder / ".spiceinit").write_text(
+            "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
+            + "".join(f"osdi {OSDI}/{name}\n" for name in ("psp103.osdi", "r3_cmc.osdi"))
+            + f"setcs sourcepath = ( $sourcepath {ROOT} )\n"
+        )
+        (folder / "run.sp").write_text("\n".join(deck) + "\n")
+        result = subprocess.run(
+            ["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=timeout
+        )
+    log = result.stdout + result.stderr
+    figures = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    return figures, log

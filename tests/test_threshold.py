@@ -1,0 +1,45 @@
+from pathlib import Path
+
+import pytest
+
+from deck import run_bench
+
+CASES = Path(__file__).resolve().parent / "cases"
+STANDIN = CASES / "standin_comparator.spice"
+
+
+@pytest.mark.parametrize("known_mv", [3.217, -7.5])
+def test_search_finds_known_threshold(known_mv):
+    figures, log = run_bench("offset", STANDIN, {"standin_threshold": known_mv / 1000})
+    assert "offset_mv" in figures, log[-2000:]
+    assert abs(figures["offset_mv"] - known_mv) < 0.020
+
+
+def test_search_prints_nothing_when_q_never_flips():
+    figures, log = run_bench("offset", CASES / "standin_stuck.spice")
+    assert "offset_mv" not in figures
+    assert "+25 mV did not give q = 1" in log
+
+
+def test_search_prints_nothing_without_a_decision():
+    figures, log = run_bench("offset", CASES / "standin_undecided.spice")
+    assert "offset_mv" not in figures
+    assert "no decision" in log
+
+
+# Known thresholds sit between the search's 12.2 uV grid points, where the stand-in decides cleanly
+@pytest.mark.parametrize("slope", [0.0105, -0.0105])
+def test_common_mode_shift_takes_the_spread_either_way(slope):
+    figures, log = run_bench("cm_shift", STANDIN, {"standin_threshold": 0.001102, "standin_slope": slope})
+    assert abs(figures["threshold_0v20_mv"] - (1.102 - 0.15 * slope * 1000)) < 0.02, log[-2000:]
+    assert abs(figures["threshold_0v50_mv"] - (1.102 + 0.15 * slope * 1000)) < 0.02
+    assert abs(figures["shift_mv"] - 3.15) < 0.03
+
+
+@pytest.mark.parametrize("bus_offset_mv", [0.415, -0.415])
+def test_test_bus_difference_is_the_path_offset(bus_offset_mv):
+    figures, log = run_bench("testbus", STANDIN, {"standin_threshold": -0.002006,
+                                                  "standin_bus_offset": bus_offset_mv / 1000})
+    assert abs(figures["channel_mv"] + 2.006) < 0.02, log[-2000:]
+    assert abs(figures["bus_mv"] - (bus_offset_mv - 2.006)) < 0.02
+    assert abs(figures["difference_mv"] - 0.415) < 0.03

@@ -80,7 +80,7 @@ alter vtbn pwl = [ $wave_bn ]
 alter vsel_chan pwl = [ $wave_sc ]
 alter vsel_bus pwl = [ $wave_sb ]
 
-tran 20p $&seq_stop
+tran 50p $&seq_stop
 let sequence_ok = const.sequence_ok
 let seq_end = time[length(time) - 1]
 if seq_end < seq_stop * 0.999999

@@ -1,6 +1,7 @@
 * THRESHOLD SEARCH
 * Caller sets: search_p, search_n (names of the two input sources), vectors search_cm (V),
-* search_stop and search_step (s). Leaves threshold_mv and search_ok (1 found, 0 not).
+* search_stop (the longest step, s) and search_step (s). Leaves threshold_mv and search_ok (1 found, 0 not).
+* The first step finds the last latch_clk rise, and later steps stop 5 ns after it.
 * A step that does not reach search_stop, or ends with q and qb off the rails, clears search_ok,
 * and the caller then prints no figure.
 .control
@@ -46,7 +47,24 @@ while search_index < 15
   set search_qb_value = "$&search_qb"
   let search_supply = v(vdd)[length(v(vdd)) - 1]
   set search_supply_value = "$&search_supply"
+  let search_latch = -1
+  if search_index = 0
+    let search_half = search_supply / 2
+    meas tran search_latch when v(xdut.latch_clk)=$&search_half rise=last
+  end
+  set search_latch_value = "$&search_latch"
   destroy all
+
+  * later steps stop 5 ns after the decision's latch_clk rise
+  let search_run_stop = search_stop
+  if search_index = 0
+    if $search_latch_value > 0
+      let search_stop = $search_latch_value + 5e-9
+    else
+      echo "search: latch_clk did not rise"
+      let search_ok = 0
+    end
+  end
 
   * decision must be a full rail on both outputs
   let search_decision = -1
@@ -60,7 +78,7 @@ while search_index < 15
       let search_decision = 0
     end
   end
-  if $search_end_value < search_stop * 0.999999
+  if $search_end_value < search_run_stop * 0.999999
     echo "search: transient stopped at $search_end_value s"
     let search_ok = 0
   end

@@ -1,4 +1,4 @@
-sampler: overload residue over the shortest phi1 and the S2 charge step
+sampler: overload residue over the shortest phi1, S2 charge step and held common mode
 .param cm=0.5 overload=0.3 track=20n
 
 * BLOCKS AROUND THE SAMPLER
@@ -28,14 +28,18 @@ let sample_ok = 1
 tran 10p 50n
 let top_difference = v(tp) - v(tn)
 meas tran alpha_hold find top_difference at=25e-9
-meas tran top_before find v(tp) at=0.5e-9
-meas tran top_after find v(tp) at=0.95e-9
+let top_common = (v(tp) + v(tn)) / 2
+meas tran top_before find top_common at=0.5e-9
+meas tran top_after find top_common at=0.95e-9
+meas tran top_held find top_common at=25e-9
 meas tran residue_top find top_difference at=$&strobe
 let alpha = abs(alpha_hold) / 0.3
 let residue_uv = 1e6 * abs(residue_top) / alpha
 let cm_step_mv = 1000 * (top_after - top_before)
+let held_cm_mv = 1000 * (top_held - top_before)
 echo "alpha = $&alpha"
 echo "residue_uv = $&residue_uv"
 echo "cm_step_mv = $&cm_step_mv"
+echo "held_cm_mv = $&held_cm_mv"
 .endc
 .end

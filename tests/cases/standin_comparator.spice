@@ -1,7 +1,7 @@
 * Ideal stand-in for the comparator, for tests of the measurement code only.
 * It tracks the selected input while clk is high, holds it when clk falls and decides it
 * against standin_threshold + standin_slope * (common mode - 0.35 V), plus standin_bus_offset
-* on the test bus. q is held at 0 while clk is high.
+* on the test bus. q is held at 0 while clk is high, and latch_clk is clk inverted.
 .subckt comparator vdd vss inp inn tbp tbn clk ibias sel_chan sel_bus q qb
 bselect compare vss v = v(sel_bus) > 0.5 * v(vdd)
 + ? v(tbp) - v(tbn) - standin_threshold - standin_bus_offset - standin_slope * (0.5 * (v(tbp) + v(tbn)) - 0.35)
@@ -15,5 +15,6 @@ bqb qb_drive vss v = v(vdd) * (1 - v(decide))
 rq q_drive q 100
 rqb qb_drive qb 100
 rbias ibias vss 100k
+blatch latch_clk vss v = v(vdd) - v(clk)
 .ends comparator
 .param standin_threshold=0 standin_slope=0 standin_bus_offset=0

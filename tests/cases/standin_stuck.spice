@@ -3,4 +3,5 @@
 rq q vss 100
 rqb qb vdd 100
 rbias ibias vss 100k
+blatch latch_clk vss v = v(vdd) - v(clk)
 .ends comparator

@@ -5,4 +5,5 @@ rq2 q vss 1k
 rqb1 qb vdd 1k
 rqb2 qb vss 1k
 rbias ibias vss 100k
+blatch latch_clk vss v = v(vdd) - v(clk)
 .ends comparator

@@ -21,9 +21,10 @@ let noise_ok = 1
 let vdd_value = @vsupply[dc]
 
 * HOLD OPERATING POINT
-* Raise S2's gate until both top plates sit within 5 mV of vcm
+* Raise S2's gate from below ground until both top plates sit within 5 mV of vcm, so S2 is the
+* highest resistance that still holds them against the gate leakage of the pair and the dummies
 alter vclock pulse = [ 0 0 1 100p 100p 1 2 ]
-let hold_gate = 0
+let hold_gate = -0.3
 let hold_settled = 0
 while hold_settled = 0
   alter vhold_phi1a dc = $&hold_gate
@@ -49,24 +50,31 @@ if $load_drop_value < 0.2
   let noise_ok = 0
 end
 
-* DIVIDER AND GAIN
-* 10 MHz lies far above the S2 pole and well inside the preamp bandwidth
+* DIVIDER, GAIN AND S2 POLE
+* The divider from bp to tp is a high pass through S2; its pole sets where the integration starts,
+* ten times above it and never below 1 MHz
 ac lin 3 1meg 10meg 100meg
 let alpha_all = mag(v(xdut.xcore.tp) - v(xdut.xcore.tn)) / mag(v(xdut.xcore.bp) - v(xdut.xcore.bn))
 let gain_all = mag(v(xdut.xcore.pre_p) - v(xdut.xcore.pre_n)) / mag(v(xdut.xcore.tp) - v(xdut.xcore.tn))
-let alpha_1meg = alpha_all[0]
+let alpha_ratio = alpha_all[0] / alpha_all[2]
 let alpha_10meg = alpha_all[1]
 let gain_10meg = gain_all[1]
 set alpha_value = "$&alpha_10meg"
 set gain_value = "$&gain_10meg"
-if abs(alpha_1meg / alpha_10meg - 1) > 0.01
-  echo "noise: the S2 pole is not far below 1 MHz"
+set alpha_ratio_value = "$&alpha_ratio"
+destroy all
+let s2_pole = 1e6 * sqrt(1 / $alpha_ratio_value^2 - 1)
+let noise_start = 10 * s2_pole
+if noise_start < 1e6
+  let noise_start = 1e6
+end
+if noise_start > 20e6
+  echo "noise: the S2 pole lies above 2 MHz"
   let noise_ok = 0
 end
-destroy all
 
 * HOLD NOISE AT THE PREAMP OUTPUT
-noise v(xdut.xcore.pre_p, xdut.xcore.pre_n) iprobe dec 20 1meg 100g
+noise v(xdut.xcore.pre_p, xdut.xcore.pre_n) iprobe dec 20 $&noise_start 100g
 let hold_v = onoise_total
 set hold_value = "$&hold_v"
 destroy all
@@ -89,6 +97,7 @@ if noise_ok = 1
   echo "alpha = $&alpha"
   echo "gain = $&gain"
   echo "s2_gate_v = $&hold_gate"
+  echo "noise_start_hz = $&noise_start"
   echo "sampled_mv = $&sampled_mv"
   echo "hold_mv = $&hold_mv"
   echo "noise_mv = $&noise_mv"

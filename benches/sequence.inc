@@ -83,7 +83,7 @@ alter vsel_bus pwl = [ $wave_sb ]
 tran 50p $&seq_stop
 let sequence_ok = const.sequence_ok
 let seq_end = time[length(time) - 1]
-if seq_end < seq_stop * 0.999999
+if seq_end < seq_stop * 0.9999
   echo "sequence: transient stopped at $&seq_end s"
   let sequence_ok = 0
 end

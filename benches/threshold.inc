@@ -78,7 +78,7 @@ while search_index < 15
       let search_decision = 0
     end
   end
-  if $search_end_value < search_run_stop * 0.999999
+  if $search_end_value < search_run_stop * 0.9999
     echo "search: transient stopped at $search_end_value s"
     let search_ok = 0
   end

@@ -27,10 +27,10 @@ XS2N tn phi1a vcm vss sg13_lv_nmos w=8u l=0.5u ng=2
 XS3 bp phi2 bn vss sg13_lv_nmos w=8u l=0.5u ng=2
 
 * PHI2 DUMMIES
-* Opening S1 and S2 leaves the floating plates about 150 mV low, which starves the preamp tail.
+* Opening S1 and S2 leaves the floating plates over 100 mV low, which starves the preamp tail.
 * Shorted devices on phi2 take the charge back before the decision: half of S2 on each top plate,
-* and on each bottom plate what S3 leaves uncovered. The held common mode then stays within
-* -19 to +46 mV of vcm over the corners and input common modes (sampler block bench).
+* and on each bottom plate what S3 leaves uncovered. They err on the high side, which the tail
+* tolerates.
 XDTP tp phi2 tp vss sg13_lv_nmos w=4u l=0.5u ng=1         ; half of S2
 XDTN tn phi2 tn vss sg13_lv_nmos w=4u l=0.5u ng=1
 XDBP bp phi2 bp vss sg13_lv_nmos w=2u l=0.5u ng=1         ; S1 charge beyond S3's

@@ -110,7 +110,8 @@ Second reading of the plan
        time constant is about 4 ns, so after a 300 mV input about 2 mV stays on the plates at the end
        of a 20 ns phi1, and the delay bench, which starts from a settled point, never sees it.
      - breaks function and delay
-     - The residue is specified with S1 and the source in the loop over the shortest phi1. S1 was
-       widened to 14 um (about 0.7 kOhm at slow_cold), which leaves 30 uV at slow_cold and 0.5 V.
-       Every measured delay cycle follows a 300 mV cycle of the other sign.
-     - sampler block bench (residue_uv); delay; function
+     - The residue is specified with S1 and the source in the loop over the shortest phi1, and held
+       to 50 uV by the project's own row overload_residue. With S1 at 10 um it read 51 uV at
+       slow_cold and 0.5 V, so S1 was widened to 14 um (33 uV, sampler block bench, schematic). Every
+       measured delay cycle follows a 300 mV cycle of the other sign.
+     - overload_residue (sampler block bench, every corner); delay; function

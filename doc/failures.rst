@@ -12,14 +12,27 @@ Overload residue at slow_cold
    With S1 at 10 um the top plates kept 51 uV (input-referred) of a -300 mV hold at the end of a
    20 ns phi1 (sampler block bench, slow_cold, common mode 0.5 V). Cause: the reset current also
    flows through S1 and the 1 kOhm source, and S1 sees 0.65 V on one side during the overload.
-   Fix: S1 widened to 14 um, 30 uV at slow_cold and 22 uV at slow_hot.
+   Fix: S1 widened to 14 um, 33 uV at slow_cold and 24 uV at slow_hot with the phi2 dummies below.
 
-S2 charge step at fast_cold (open)
-   Opening S2 moves the top-plate common mode by 38 mV at fast_cold, 29 mV at typical and 17 mV at
-   slow_cold (sampler block bench), against a plan target of 20 mV. Cause: the channel charge and
-   overlap of an 8 um S2, which slow_cold needs for the residue. A narrower S2 (5 um) still gave
-   25 mV at fast_cold and left 250 uV of residue at slow_cold. The step is common mode and eats
-   into the preamp tail's headroom. Planned fix: half-size dummy switches on a complementary phase.
+Held common mode collapsed at fast_cold
+   The first whole-circuit run missed three rows at fast_cold only (``signoff run``, schematic):
+   cm_shift 3.89 mV, supply_shift 2.28 mV and testbus_agreement 2.08 mV, all at sample 2, with an
+   offset sigma of 4.73 mV against about 2.5 mV at the other corners. Cause: after phi1a and phi1
+   fall, both plates float, and the charge of S2 and S1 lands on them. The bottom plates fell
+   455 mV and the top plates held 0.24 V against a vcm of 0.39 V, so the preamp tail went into
+   triode and its gain depended on the input common mode. Tried first: 600 fF from each bottom
+   plate to ground halved the drop but raised the overload residue to 216 uV at slow_cold, and a
+   slower phi1 fall moved the drop between -62 and +32 mV with corner and common mode. Fix: shorted
+   NMOS dummies on phi2, 4 um on each top plate (half of S2) and 2 um on each bottom plate, which
+   take the charge back before the latch clock. The held common mode is now 7 to 34 mV above its
+   reset level after a 300 mV overload (sampler block bench, all four corners), and cm_shift at
+   fast_cold fell to 0.07 mV, supply_shift to 0.04 mV and testbus_agreement to 0.34 mV
+   (``signoff sim``, fast_cold, the rows' samples).
+
+S2 charge step
+   Opening S2 still moves the top plates by 38 mV at fast_cold (sampler block bench, cm_step_mv),
+   against a plan target of 20 mV, because slow_cold needs an 8 um S2 for the residue. The phi2
+   dummies restore the level before the decision, so the step no longer reaches the preamp.
 
 Preamp and bias
 ---------------
@@ -61,8 +74,33 @@ Slow phi1 edge
    phi1's rising edge took 143 ps at slow_hot and 1.05 V. Cause: the weakened NOR3 drove the select
    NANDs directly. Fix: two restoring inverters after the NOR3.
 
+StrongARM and SR latch
+----------------------
+
+Offset from the cross-coupled NMOS pair
+   The first StrongARM had 5.1 to 5.3 mV of offset sigma at its input at slow_hot and 1.0 V common
+   mode (own searches on 24 samples in the block's run folder). Cause: at a high input common mode
+   the internal nodes collapse early and about 0.7 of the NMOS cross pair's mismatch reaches the
+   input. Fix: a wider input pair at L = 0.3 um and an 8/0.4 um cross pair, 4.56 mV.
+
+Length mismatch at short L
+   With the input pair at L = 0.18 um the kit's unscaled 2 nm length sigma alone gave 2.3 mV. Fix:
+   the input pair and the PMOS pair at L = 0.3 um.
+
+The output that stays high dips (open)
+   During regeneration the losing output falls to 0.42 to 0.53 V before it recovers (strongarm block
+   bench). For a moment both SR latch inputs are low and q and qb both rise, and the final state is
+   right. It costs no decision in the function benches, and the delay bench measures q's final
+   edge. A fix would buffer outp and outn or raise the PMOS pair, and waits for the corner work.
+
 Benches and measurement code
 ----------------------------
+
+Test-bus threshold from a settled start
+   The channel threshold found from a settled operating point (one cycle a step) was 0.45 mV
+   below the one found in the periodic steady state (two cycles a step), at typical without
+   mismatch (testbus bench). Comparing a one-cycle channel search with a two-cycle bus search then
+   read 0.43 mV of disagreement that was not the bus's. Fix: both paths use two cycles a step.
 
 Lists joined by minus signs
    The common-mode shift of a stand-in with a known spread read 2.04 mV instead of 3.15 mV. Cause:
@@ -74,6 +112,8 @@ Slow operating point
    Every bisection step spent 0.73 s on the operating point (1,480 iterations, source stepping)
    before its transient (offset bench, typical). Fix: ``noopiter`` sends the solver straight to
    gmin stepping, which converges in about 200 iterations, and a search fell from 27.5 s to 22.5 s.
+   A 50 ps print step instead of 20 ps, which left the threshold unchanged to the microvolt, and a
+   stop 5 ns after latch_clk brought it to 16.4 s (one core, idle machine).
 
 Noise deck
    The first noise run aborted because the channel source had no AC value, and the first estimate of

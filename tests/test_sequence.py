@@ -26,3 +26,9 @@ def test_long_run_counts_every_judged_cycle():
     figures, log = run_bench("function_long", STANDIN)
     assert figures.get("errors") == 0, log[-2000:]
     assert figures.get("decisions") == 24
+
+
+def test_power_counts_the_ip_and_its_bias_current():
+    figures, log = run_bench("power", STANDIN, {"standin_load": "12k"})
+    assert "power_uw" in figures, log[-2000:]
+    assert abs(figures["power_uw"] - 1.2 * (1.2 / 12e3 + 10e-6) * 1e6) < 0.5

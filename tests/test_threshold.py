@@ -43,3 +43,13 @@ def test_test_bus_difference_is_the_path_offset(bus_offset_mv):
     assert abs(figures["channel_mv"] + 2.006) < 0.02, log[-2000:]
     assert abs(figures["bus_mv"] - (bus_offset_mv - 2.006)) < 0.02
     assert abs(figures["difference_mv"] - 0.415) < 0.03
+
+
+@pytest.mark.parametrize("up, down", [(0.046, 0.022), (0.022, 0.046)])
+def test_supply_shift_takes_the_larger_edge_either_way(up, down):
+    figures, log = run_bench("supply", STANDIN, {"standin_threshold": 0.001102,
+                                                 "standin_supply_up": up, "standin_supply_down": down})
+    assert abs(figures["quiet_mv"] - 1.102) < 0.02, log[-2000:]
+    assert abs(figures["shift_phi1a_mv"] + 30 * down) < 0.03
+    assert abs(figures["shift_phi2_mv"] - 30 * up) < 0.03
+    assert abs(figures["shift_mv"] - 30 * max(up, down)) < 0.03

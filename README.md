@@ -38,7 +38,27 @@ Every figure below is from the schematic (transistors, kit junction areas, estim
 plain capacitors), printed by `signoff run signoff/comparator.toml` on this machine, at the corner
 named. No figure comes from a drawn layout yet, and the Python model is not built yet.
 
-RESULTS_TABLE
+| Row | Specification | Worst figure | Where | Status |
+|---|---|---|---|---|
+| function_typical | 0 wrong decisions | 0 of 24 | function_long, typical | met |
+| function_corners | 0 wrong decisions | 0 of 8 at each corner | function, all four corners | met |
+| offset_sigma | at most 5 mV | 2.34 mV (2.24 to 2.34) | offset, fast_cold, 30 samples | met on the schematic; counts once the core is extracted |
+| offset_sigma_stretch | 3 mV | 2.34 mV | offset, fast_cold, 30 samples | met on the schematic (stretch) |
+| delay | at most 3 ns | 1.17 ns | delay, slow_hot | met on the schematic; counts once the core is extracted |
+| hysteresis (printed) | none | 0.11 mV | delay, slow_hot and slow_cold | printed |
+| cm_shift | at most 1.5 mV | 0.085 mV | cm_shift, fast_cold sample 5 | met |
+| supply_shift | at most 2 mV | 0.049 mV | supply, typical sample 2 | met |
+| testbus_agreement | at most 0.5 mV | 0.34 mV | testbus, fast_cold sample 3 | met |
+| noise | at most 0.8 mV | 0.357 mV (0.197 sampled, 0.297 hold) | noise, fast_cold at 125 C | met |
+| power | at most 200 uW | 138 uW | power, typical | met |
+| overload_residue (own row) | at most 50 uV | 33 uV | block_sampler, slow_cold | met |
+| model_agreement | at most 0.5 mV | not measured | | open: the model is not built yet |
+| logic_bench, logic_setup_slack, logic_hold_slack, logic_route | | not measured | | open: cmp_ctrl is not built yet |
+
+The supply and common-mode shifts sit near the search's 12 uV resolution, because no block references
+vdd differentially and the phi2 dummies hold the preamp's input common mode. The test-bus figure is
+the tightest; its largest part appears at fast_cold. The offset sigma is the spread of the threshold
+at 0.35 V common mode over 30 mismatch samples; its mean is within 0.15 mV of zero at every corner.
 
 Corners: typical (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 125 C, wcs passives), slow_cold
 (ss, 1.08 V, -40 C, wcs), fast_cold (ff, 1.32 V, -40 C, bcs).
@@ -66,7 +86,7 @@ line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that 
 | benches/ | plain ngspice decks for sign-off, the shared fixture, the threshold search and the decision sequence |
 | benches/blocks/ | block benches, run at every corner and read by no row |
 | signoff/ | the locked limits, the configuration and the pending list |
-| tests/ | tests of the measurement code on stand-in circuits |
+| tests/ | tests of the measurement code on stand-in circuits (tests/cases) and planted faults (tests/faults) |
 | doc/ | design review and design failures |
 
 ## Measurement
@@ -75,7 +95,24 @@ The threshold is the differential input at which q flips, found by bisection in 
 block. The search checks its bracket at -25 and +25 mV, runs twelve bisection steps (12 uV), repeats
 its first step at the end, and prints no figure if a transient stops early, an output is off the
 rails or a check fails. Each step starts from the operating point with the trial input applied and
-q held at 0, decides at the first clock fall and stops 10 ns later. The test-bus bench runs two
+q held at 0, decides at the first clock fall and stops 5 ns after latch_clk rises. The test-bus bench runs two
 cycles a step on both paths and counts the second.
 
-SEARCH_TIME
+## Open items and faults
+
+`signoff/pending` lists every row and part that is not met or not built yet, and CI prints it. The
+Python model, the control logic cmp_ctrl with its flow, the drawn and extracted core, our own rule
+script and the runs at the crossings of the specification's ranges are still to come. One planted
+fault, a StrongARM internal node without its reset device (tests/faults/strongarm_reset.patch),
+must and does make function_corners fail.
+
+The benches' measurement code (threshold search, decision sequence, delay, supply and common-mode
+shifts, test-bus difference, noise and power) is tested in tests/ against ideal stand-ins with known
+answers, and against stand-ins that never flip, never decide or carry no current, for which no
+figure may be printed.
+
+## Run time
+
+One threshold search takes 16.4 s at typical on one core of this machine (15 transients of about
+9.4 ns, offset bench, schematic). The whole `signoff run` of signoff/comparator.toml took 1,020 s of
+wall time on this machine's 8 cores, with the planted fault. CI_TIME

@@ -120,3 +120,9 @@ Noise deck
    the sampled noise integrated the top plate alone, which gave 0.43 mV (kT/Cp rather than
    kT/(C+Cp)). Fix: the probe current drives both analyses, and the sampled noise is taken on
    tp - alpha·bp, the charge that the top plate keeps when S2 opens (0.18 mV at typical, 125 C).
+
+Ideal switches in the noise stand-in
+   The first stand-in for the noise deck's test used ngspice's voltage-controlled switch and read a
+   hold noise 27 times too low. Cause: the switch conducts in the operating point but is open in AC
+   and noise analysis, so the S3 loop was broken. Fix: the stand-in uses wide kit NMOS switches in
+   series with 1 kOhm, whose integrated noise is kT/C whatever the resistance.

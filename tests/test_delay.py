@@ -12,7 +12,7 @@ STANDIN = Path(__file__).resolve().parent / "cases" / "standin_latch.spice"
 def test_delay_takes_the_slower_edge_and_the_hysteresis_size(rise_ns, fall_ns, hysteresis_mv):
     figures, log = run_bench("delay", STANDIN, {
         "standin_threshold": 0.00111, "standin_hysteresis": hysteresis_mv / 1000,
-        "standin_rise_delay": f"{rise_ns}n", "standin_fall_delay": f"{fall_ns}n"})
+        "standin_rise_delay": rise_ns * 1e-9, "standin_fall_delay": fall_ns * 1e-9})
     assert "delay_ns" in figures, log[-3000:]
     assert abs(figures["delay_ns"] - max(rise_ns, fall_ns)) < 0.02
     assert abs(figures["hysteresis_mv"] - abs(hysteresis_mv)) < 0.03

@@ -20,10 +20,13 @@ bdecide decide vss v = v(vdd) * 0.5 * (1 + tanh((v(held) + standin_hysteresis * 
 blatch latch_clk vss v = v(vdd) - v(clk)
 bphi1a phi1a vss v = v(clk)
 bphi2 phi2 vss v = v(vdd) - v(clk)
-trise latch_clk vss latch_rise vss z0=50 td={standin_rise_delay}
-rrise latch_rise vss 50
-tfall latch_clk vss latch_fall vss z0=50 td={standin_fall_delay}
-rfall latch_fall vss 50
+* Each delay is an RC that reaches half of vdd after R C ln 2, squared up again
+rrise latch_clk rise_ramp 1k
+crise rise_ramp vss {standin_rise_delay / (1000 * 0.693147)}
+brise latch_rise vss v = v(vdd) * 0.5 * (1 + tanh((v(rise_ramp) - 0.5 * v(vdd)) / 0.005))
+rfall latch_clk fall_ramp 1k
+cfall fall_ramp vss {standin_fall_delay / (1000 * 0.693147)}
+bfall latch_fall vss v = v(vdd) * 0.5 * (1 + tanh((v(fall_ramp) - 0.5 * v(vdd)) / 0.005))
 
 * STATE
 bupdate update vss v = min(v(latch_clk), v(decide) > 0.5 * v(vdd) ? v(latch_rise) : v(latch_fall))
@@ -40,4 +43,4 @@ rq q_drive q 100
 rqb qb_drive qb 100
 rbias ibias vss 100k
 .ends comparator
-.param standin_threshold=0 standin_hysteresis=0 standin_rise_delay=0.5n standin_fall_delay=0.5n
+.param standin_threshold=0 standin_hysteresis=0 standin_rise_delay=0.5e-9 standin_fall_delay=0.5e-9

@@ -126,3 +126,8 @@ Ideal switches in the noise stand-in
    hold noise 27 times too low. Cause: the switch conducts in the operating point but is open in AC
    and noise analysis, so the S3 loop was broken. Fix: the stand-in uses wide kit NMOS switches in
    series with 1 kOhm, whose integrated noise is kT/C whatever the resistance.
+
+Transmission lines in the delay stand-in
+   The delay stand-in first made its latch delays with lossless transmission lines, and ngspice
+   once aborted with a heap error after a ``reset`` in a clean-clone CI run. Fix: each delay is an
+   RC followed by a sharp threshold, which has passed every run since.

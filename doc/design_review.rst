@@ -90,7 +90,8 @@ Findings of the first review
      - With the pair's Miller capacitance alpha is 0.67 to 0.70 and the offset sum is 3.0 mV, over
        the 2.7 mV target.
      - margin risk (stretch row)
-     - C = 600 fF a side. The noise bench prints alpha from the netlist (0.78 at typical, 125 C).
+     - C = 600 fF a side. The noise bench prints alpha from the netlist, 0.73 to 0.77 over the
+       corners at 125 C (schematic), and the offset sigma is 2.24 to 2.34 mV.
      - offset_sigma and offset_sigma_stretch; noise (alpha)
 
 Second reading of the plan

@@ -1,8 +1,8 @@
 * THRESHOLD SEARCH
 * Caller sets: search_p, search_n (names of the two input sources), vectors search_cm (V),
-* search_stop (the longest step, s) and search_step (s). Leaves threshold_mv and search_ok (1 found, 0 not).
-* The first step finds the last latch_clk rise, and later steps stop 5 ns after it.
-* A step that does not reach search_stop, or ends with q and qb off the rails, clears search_ok,
+* search_stop (the first step's stop, s) and search_step (s). Leaves threshold_mv and search_ok (1 found,
+* 0 not). The first step finds the last latch_clk rise, and later steps stop 5 ns after it.
+* A step that does not reach its stop, or ends with q and qb off the rails, clears search_ok,
 * and the caller then prints no figure.
 .control
 let search_ok = 1
@@ -12,6 +12,7 @@ let search_index = 0
 let search_first = -1
 let search_repeat = -1
 let threshold_mv = 0
+let search_run_stop = search_stop
 
 * bracket at -25 and +25 mV, twelve bisections, then the first bisection step again
 while search_index < 15
@@ -38,7 +39,7 @@ while search_index < 15
   let search_q = -1
   let search_qb = -1
   let search_supply = 0
-  tran $&search_step $&search_stop
+  tran $&search_step $&search_run_stop
   let search_end = time[length(time) - 1]
   let search_q = v(q)[length(v(q)) - 1]
   let search_qb = v(qb)[length(v(qb)) - 1]
@@ -56,10 +57,10 @@ while search_index < 15
   destroy all
 
   * later steps stop 5 ns after the decision's latch_clk rise
-  let search_run_stop = search_stop
+  let search_used_stop = search_run_stop
   if search_index = 0
     if $search_latch_value > 0
-      let search_stop = $search_latch_value + 5e-9
+      let search_run_stop = $search_latch_value + 5e-9
     else
       echo "search: latch_clk did not rise"
       let search_ok = 0
@@ -78,7 +79,7 @@ while search_index < 15
       let search_decision = 0
     end
   end
-  if $search_end_value < search_run_stop * 0.9999
+  if $search_end_value < search_used_stop * 0.9999
     echo "search: transient stopped at $search_end_value s"
     let search_ok = 0
   end

@@ -18,11 +18,13 @@ Held common mode collapsed at fast_cold
    The first whole-circuit run missed three rows at fast_cold only (``signoff run``, schematic):
    cm_shift 3.89 mV, supply_shift 2.28 mV and testbus_agreement 2.08 mV, all at sample 2, with an
    offset sigma of 4.73 mV against about 2.5 mV at the other corners. Cause: after phi1a and phi1
-   fall, both plates float, and the charge of S2 and S1 lands on them. The bottom plates fell
-   455 mV and the top plates held 0.24 V against a vcm of 0.39 V, so the preamp tail went into
-   triode and its gain depended on the input common mode. Tried first: 600 fF from each bottom
-   plate to ground halved the drop but raised the overload residue to 216 uV at slow_cold, and a
-   slower phi1 fall moved the drop between -62 and +32 mV with corner and common mode. Fix: shorted
+   fall, both plates float, and the charge of S2 and S1 lands on them. In a deck of sampler,
+   bias_gen and preamp with ideal phases (fast_cold, schematic, run outside the repository) the
+   bottom plates fell 455 mV and the top plates held 0.24 V against a vcm of 0.39 V, so the preamp
+   tail went into triode and its gain depended on the input common mode. Tried first, in the same
+   deck: 600 fF from each bottom plate to ground halved the drop but raised the overload residue
+   to 216 uV at slow_cold (sampler block bench), and a slower phi1 fall moved the drop between
+   -62 and +32 mV with corner and common mode. Fix: shorted
    NMOS dummies on phi2, 4 um on each top plate (half of S2) and 2 um on each bottom plate, which
    take the charge back before the latch clock. The held common mode is now 7 to 34 mV above its
    reset level after a 300 mV overload (sampler block bench, all four corners), and cm_shift at
@@ -119,7 +121,8 @@ Noise deck
    The first noise run aborted because the channel source had no AC value, and the first estimate of
    the sampled noise integrated the top plate alone, which gave 0.43 mV (kT/Cp rather than
    kT/(C+Cp)). Fix: the probe current drives both analyses, and the sampled noise is taken on
-   tp - alpha·bp, the charge that the top plate keeps when S2 opens (0.18 mV at typical, 125 C).
+   tp - alpha·bp, the charge that the top plate keeps when S2 opens (0.18 mV at typical, 125 C,
+   noise bench, schematic).
 
 Ideal switches in the noise stand-in
    The first stand-in for the noise deck's test used ngspice's voltage-controlled switch and read a

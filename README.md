@@ -116,6 +116,6 @@ figure may be printed.
 One threshold search takes 16.4 s at typical on one core of this machine (15 transients of about
 9.4 ns, offset bench, schematic). The whole `signoff run` of signoff/comparator.toml took 1,020 s of
 wall time on this machine's 8 cores, with the planted fault. The whole CI run (`.ci/run` in a fresh
-clone with an empty HOME: installs, tests of the measurement code, then `signoff run`) took 1,041 s,
+clone with an empty HOME: installs, tests of the measurement code, then `signoff run`) took 1,023 s,
 about 17 minutes, and ended in `SIGNOFF OPEN`, with every failed item on the pending list. A
 machine with 2 cores should take about four times as long.

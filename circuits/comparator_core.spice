@@ -2,11 +2,4 @@
 xsampler inp inn tbp tbn bp bn tp tn vcm phi1_chan phi1_bus phi1a phi2 vss sampler
 xpreamp tp tn pre_p pre_n vbn vdd vss preamp
 xstrongarm latch_clk pre_p pre_n outp outn vdd vss strongarm
-
-* ESTIMATED WIRE LOADS
-* Removed once the core is drawn and extracted
-CWTP tp vss 5f
-CWTN tn vss 5f
-CWPP pre_p vss 5f
-CWPN pre_n vss 5f
 .ends comparator_core

@@ -3,6 +3,7 @@ import argparse
 import math
 import os
 import sys
+import traceback
 from collections import namedtuple
 
 import klayout.db as db
@@ -66,8 +67,8 @@ def load(path, cell_name=None):
     if not tops:
         raise RulesError(f"{path}: no top cell")
     if len(tops) > 1:
-        names = ", ".join(cell.name for cell in tops)
-        raise RulesError(f"{path}: several top cells ({names}), choose one with --cell")
+        names = ", ".join(cell.name for cell in tops[:3])
+        raise RulesError(f"{path}: {len(tops)} top cells ({names}, ...), choose one with --cell")
     return layout, tops[0]
 
 
@@ -192,6 +193,11 @@ def main(argv=None):
         results = {"LU.b": latchup(layout, cell), "wide_metal": wide_metal(layout, cell)}
     except RulesError as error:
         print(f"error: {error}", file=sys.stderr)
+        return 2
+    except Exception:
+        # Exit 2, not Python's 1, so that a crash never reads as a list of violations.
+        traceback.print_exc()
+        print("error: the check crashed", file=sys.stderr)
         return 2
 
     for name, violations in results.items():

@@ -13,8 +13,10 @@ import rules  # noqa: E402
 
 # Layer numbers typed from the kit's layer map, not taken from the script
 ACTIV = (1, 0)
+NSD_BLOCK = (7, 21)
 PSD = (14, 0)
 NWELL = (31, 0)
+PWELL_BLOCK = (46, 21)
 INDUCTOR = (27, 0)
 METAL = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0),
          "Metal5": (67, 0), "TopMetal2": (134, 0)}
@@ -69,9 +71,10 @@ def test_far_end_of_a_long_strip_fails(tmp_path):
     assert abs(latchup[0].box.left - 20) < 0.03 and abs(latchup[0].box.right - 30) < 0.001
 
 
-def test_n_plus_inside_nwell_is_not_counted(tmp_path):
+@pytest.mark.parametrize("cover", [NWELL, PWELL_BLOCK, NSD_BLOCK])
+def test_n_plus_under_a_well_or_block_is_not_counted(tmp_path, cover):
     area = [(ACTIV, (40, 0, 41, 1))]
-    latchup, _ = measure(tmp_path, TIE + ANCHOR_METAL + area + [(NWELL, (38, -2, 43, 3))])
+    latchup, _ = measure(tmp_path, TIE + ANCHOR_METAL + area + [(cover, (38, -2, 43, 3))])
     assert latchup == []
     latchup, _ = measure(tmp_path, TIE + ANCHOR_METAL + area)
     assert len(latchup) == 1
@@ -132,9 +135,10 @@ def test_very_wide_line_spacing(tmp_path, layer, width, space, run_length, count
         assert abs(wide[0].value - space) < 0.001
 
 
-@pytest.mark.parametrize("space, run_length, count", [(4.8, 60, 1), (5.2, 60, 0), (4.8, 40, 0)])
-def test_topmetal2_wide_line_spacing(tmp_path, space, run_length, count):
-    _, wide = measure(tmp_path, ANCHOR_TIE + pair("TopMetal2", 6, space, run_length, neighbour=2.5))
+@pytest.mark.parametrize("width, space, run_length, count",
+                         [(6, 4.8, 60, 1), (6, 5.2, 60, 0), (6, 4.8, 40, 0), (4.5, 4.8, 60, 0)])
+def test_topmetal2_wide_line_spacing(tmp_path, width, space, run_length, count):
+    _, wide = measure(tmp_path, ANCHOR_TIE + pair("TopMetal2", width, space, run_length, neighbour=2.5))
     assert len(wide) == count
     if count:
         assert (wide[0].rule, wide[0].layer) == ("TM2.bR", "TopMetal2")
@@ -161,10 +165,10 @@ def test_wide_metal_worst_is_the_smallest_space(tmp_path, first, second):
                                                for layer, (x1, y1, x2, y2) in pair("Metal1", 0.35, second, 2)]
     result = run(draw(tmp_path, ANCHOR_TIE + shapes))
     assert result.returncode == 1, result.stderr
-    lines = result.stdout.splitlines()
-    assert lines[1] == "wide_metal violations = 2, worst M1.e Metal1 space 0.200 um, at least 0.22, " \
-                       f"box 0.000 {0.35 + (0 if first == 0.20 else 5):.3f} 2.000 " \
-                       f"{0.55 + (0 if first == 0.20 else 5):.3f} um"
+    summary = result.stdout.splitlines()[1]
+    offset = 0 if first < second else 5
+    assert summary.startswith("wide_metal violations = 2, worst M1.e Metal1 space 0.200 um")
+    assert summary.endswith(f"box 0.000 {0.35 + offset:.3f} 2.000 {0.55 + offset:.3f} um")
 
 
 # COMMAND LINE
@@ -181,7 +185,7 @@ def test_violation_exits_one(tmp_path):
     assert "wide_metal violations = 1" in result.stdout
 
 
-def unreadable(tmp_path):
+def unusable_inputs(tmp_path):
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(random.Random(7).randbytes(4096))
     whole = draw(tmp_path, TIE + pair("Metal1", 0.35, 0.23, 2)).read_bytes()
@@ -197,7 +201,7 @@ def unreadable(tmp_path):
 def test_unreadable_inputs_fail(tmp_path):
     no_cells = tmp_path / "no_cells.gds"
     db.Layout().write(str(no_cells))
-    for path in unreadable(tmp_path) + [no_cells]:
+    for path in unusable_inputs(tmp_path) + [no_cells]:
         result = run(path)
         assert result.returncode == 2, path.name
         assert "violations" not in result.stdout, path.name

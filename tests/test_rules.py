@@ -213,3 +213,11 @@ def test_cell_option_picks_among_top_cells(tmp_path):
     assert run(path, "--cell", "TOP").returncode == 0
     assert run(path, "--cell", "OTHER").returncode == 2
     assert run(path, "--cell", "NONE").returncode == 2
+
+
+def test_crash_exits_two(tmp_path, monkeypatch):
+    def broken(layout, cell):
+        raise ValueError("broken")
+
+    monkeypatch.setattr(rules, "latchup", broken)
+    assert rules.main([str(draw(tmp_path, TIE + ANCHOR_METAL))]) == 2

@@ -24,7 +24,7 @@ XS2P tp phi1a vcm vss sg13_lv_nmos w=8u l=0.5u ng=2
 XS2N tn phi1a vcm vss sg13_lv_nmos w=8u l=0.5u ng=2
 
 * BOTTOM-PLATE SHORT
-XS3 bp phi2 bn vss sg13_lv_nmos w=8u l=0.5u ng=2
+XS3 bp phi2 bn vss sg13_lv_nmos w=8u l=0.5u ng=1 ; one finger, so its strips mirror about the centre
 
 * PHI2 DUMMIES
 * Opening S1 and S2 leaves the floating plates over 100 mV low, which starves the preamp tail.

@@ -12,6 +12,10 @@ LAYERS = {
     "Metal3.pin": (30, 2), "Metal3.text": (30, 25), "Metal4.pin": (50, 2), "Metal4.text": (50, 25),
 }
 
+PAIRS = [("outp", "outn"), ("side_p", "side_n"), ("pre_p", "pre_n"), ("tp", "tn"), ("bp", "bn"),
+         ("inp", "inn"), ("tbp", "tbn")]
+PARTNER = {**dict(PAIRS), **{n: p for p, n in PAIRS}}
+
 TRACK_PITCH = 0.7
 TRACK_WIDTH = 0.3
 TRUNK_PITCH = 0.8
@@ -67,11 +71,13 @@ def place(cell, transformation):
 # CHANNELS
 # A channel lies between two rows of devices. Gates of the row above drop on Metal2 to its upper
 # tracks, and strips of the row below rise to its lower tracks, so drops and lifts never meet.
-# A net has one Metal3 track a channel, and Metal4 trunks join the tracks of a net.
+# A net has one Metal3 track a side, and Metal4 trunks join the tracks of a net. A name with a
+# star is a shield on that net across the whole channel. Each pair of a differential net lies
+# side by side between the same neighbours, so both see the same coupling.
 class Channel:
     def __init__(self, upper=(), lower=(), start=0.9):
         self.upper, self.lower, self.start = list(upper), list(lower), start
-        self.track, self.reach = {}, {}
+        self.track, self.shields, self.reach, self.ends = {}, [], {}, []
 
     def height(self):
         return max(2.6, (len(self.upper) + len(self.lower)) * TRACK_PITCH + self.start + 1.3)
@@ -81,7 +87,10 @@ class Channel:
         y = bottom + self.start + TRACK_WIDTH / 2
         for side, nets in (("lower", self.lower), ("upper", self.upper)):
             for net in nets:
-                self.track[(side, net)] = y
+                if net.endswith("*"):
+                    self.shields.append((net[:-1], y))
+                else:
+                    self.track[(side, net)] = y
                 y += TRACK_PITCH
 
     def connect(self, side, net, x, via="Via2"):
@@ -90,20 +99,34 @@ class Channel:
         cut(via, x, y)
         return y
 
+    def heights(self, net):
+        return [y for (side, name), y in self.track.items() if name == net] + [y for name, y in self.shields if name == net]
+
     def draw(self):
         for (side, net), xs in self.reach.items():
             y = self.track[(side, net)]
+            xs = xs + self.reach.get((side, PARTNER.get(net)), [])
             left, right = min(xs) - 0.15, max(max(xs) + 0.15, min(xs) + 0.45)
             box("Metal3", left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
+        everything = [x for xs in self.reach.values() for x in xs] + self.ends
+        for net, y in self.shields:
+            box("Metal3", min(everything) - 0.15, y - TRACK_WIDTH / 2, max(everything) + 0.15, y + TRACK_WIDTH / 2)
 
 
 def trunk(net, x, channels, extra=()):
-    """A Metal4 trunk at x through every track of one net and through the heights in extra."""
+    """A Metal4 trunk at x through every track and shield of one net and the heights in extra."""
     ys = list(extra)
     for channel in channels:
         for side in ("lower", "upper"):
             if (side, net) in channel.track:
                 ys.append(channel.connect(side, net, x, "Via3"))
+            if (side, PARTNER.get(net)) in channel.track:
+                ys.append(channel.track[(side, PARTNER[net])])
+        for name, y in channel.shields:
+            if name == net:
+                cut("Via3", x, y)
+                channel.ends.append(x)
+                ys.append(y)
     if len(ys) < 2:
         sys.exit(f"comparator_core: the trunk of {net} joins nothing")
     box("Metal4", x - TRUNK_WIDTH / 2, min(ys) - 0.2, x + TRUNK_WIDTH / 2, max(ys) + 0.2)
@@ -282,13 +305,16 @@ def array(x0, y0):
 # StrongARM NMOS and PMOS. Trunks of single nets stand left of the rows, those of the plates right.
 def main():
     c7 = Channel(upper=["phi1_chan", "phi1_bus", "phi2", "phi1a"])
-    c6 = Channel(upper=["vbn"], lower=["inp", "tbp", "bp", "vcm", "tp", "bn", "tn", "tbn", "inn"])
-    c5 = Channel(upper=["tp", "tn", "vss"], lower=["vss", "tail"])
-    c4 = Channel(upper=["tp", "tn", "vss"], lower=["tail", "pre_p", "pre_n", "vss"])
-    c3 = Channel(upper=["vdd", "pre_n", "vss"], lower=["tail", "pre_p", "pre_n", "vss"])
-    c2 = Channel(upper=["outn", "pre_p", "latch_clk", "pre_n", "outp"], lower=["vdd", "pre_p", "vss"])
-    c1 = Channel(upper=["latch_clk", "outn", "outp"], lower=["side_p", "outp", "tail_sa", "vss", "side_n", "outn"])
-    c0 = Channel(lower=["vdd", "outp", "side_p", "side_n", "outn"], start=2.8)     # above the well tie
+    c6 = Channel(upper=["vbn"], lower=["vss*", "inp", "inn", "vss*", "tbp", "tbn", "vss*", "bp", "bn", "vss*",
+                                       "tp", "tn", "vss*", "vcm"])
+    c5 = Channel(upper=["vss*", "tp", "tn", "vss*", "vss"], lower=["vss", "tail"])
+    c4 = Channel(upper=["vss*", "tp", "tn", "vss*", "vss"], lower=["tail", "vss*", "pre_p", "pre_n", "vss*", "vss"])
+    c3 = Channel(upper=["vss*", "pre_n", "vss*", "vss", "vdd"], lower=["tail", "vss*", "pre_p", "pre_n", "vss*", "vss"])
+    c2 = Channel(upper=["vss*", "pre_p", "pre_n", "vss*", "outn", "outp", "vss*", "latch_clk"],
+                 lower=["vdd", "vss", "vss*", "pre_p", "vss*"])
+    c1 = Channel(upper=["latch_clk", "vss*", "outn", "outp", "vss*"],
+                 lower=["vss", "tail_sa", "vss*", "side_p", "side_n", "vss*", "outp", "outn", "vss*"])
+    c0 = Channel(lower=["vdd", "vdd*", "side_p", "side_n", "vdd*", "outp", "outn", "vdd*"], start=2.8)     # above the well tie
     channels = [c7, c6, c5, c4, c3, c2, c1, c0]
 
     # SAMPLER
@@ -298,7 +324,7 @@ def main():
         nmos(2, 0.5, 1, "phi2", ["bp", "bp"]),                  # DBP
         nmos(8, 0.5, 2, "phi1a", ["vcm", "tp", "vcm"]),         # S2P
         nmos(4, 0.5, 1, "phi2", ["tp", "tp"]),                  # DTP
-        nmos(8, 0.5, 2, "phi2", ["bp", "bn", "bp"]),            # S3
+        nmos(8, 0.5, 1, "phi2", ["bp", "bn"]),                  # S3
         nmos(4, 0.5, 1, "phi2", ["tn", "tn"]),                  # DTN
         nmos(8, 0.5, 2, "phi1a", ["vcm", "tn", "vcm"]),         # S2N
         nmos(2, 0.5, 1, "phi2", ["bn", "bn"]),                  # DBN
@@ -312,7 +338,9 @@ def main():
     def half(side):
         if side == "dummy":
             return nmos(6, 0.5, 1, "vss", ["vss", "vss"])
-        return nmos(6, 0.5, 1, "tp" if side == "a" else "tn", ["tail", "pre_p" if side == "a" else "pre_n"])
+        if side == "a":
+            return nmos(6, 0.5, 1, "tp", ["tail", "pre_p"])
+        return nmos(6, 0.5, 1, "tn", ["pre_n", "tail"])
 
     pair_lower = [half(side) for side in ["dummy", "b", "a", "b", "a", "b", "a", "dummy"]]
     pair_upper = [half(side) for side in ["dummy", "a", "b", "a", "b", "a", "b", "dummy"]]
@@ -366,7 +394,7 @@ def main():
             pitch = 2.0
             resistor(load_length + 4, centre - load_length / 2 - 2, y + 4 * pitch, [("vss", "up")] * 2, above, below)
             resistor(load_length, centre - load_length / 2, y + 3 * pitch, [("vdd", "up"), ("pre_p", "up")], above, below)
-            resistor(load_length, centre - load_length / 2, y + 2 * pitch, [("vdd", "down"), ("pre_n", "down")], above, below)
+            resistor(load_length, centre - load_length / 2, y + 2 * pitch, [("pre_n", "down"), ("vdd", "down")], above, below)
             resistor(load_length + 4, centre - load_length / 2 - 2, y + pitch, [("vss", "down")] * 2, above, below)
         else:
             spans.append((kind, row(devices, centre, y, above, below), y, heights[index]))
@@ -376,10 +404,16 @@ def main():
     # TRUNKS AND TIES
     left = min(span[1][0] for span in spans) - 3.0
     right = max(span[1][1] for span in spans) + 3.0
-    left_nets = ["vss", "vdd", "latch_clk", "outp", "outn", "side_p", "side_n", "pre_p", "pre_n", "tail"]
-    x_trunk = {net: left - index * TRUNK_PITCH for index, net in enumerate(reversed(left_nets))}
+    # The n trunk of each pair mirrors its p trunk about the centre line, so the pair's tracks
+    # are mirror images too
+    left_nets = ["pre_p", "side_p", "outp", "tail", "latch_clk", "vdd", "vss"]
+    x_trunk = {net: left - index * TRUNK_PITCH for index, net in enumerate(left_nets)}
+    for net in ("pre_n", "side_n", "outn"):
+        x_trunk[net] = -x_trunk[net.replace("_n", "_p").replace("outn", "outp")]
+    plates = right + 3 * TRUNK_PITCH + 3.0
+    # bp and bn stand outside tp and tn, and their exits step out to pass the plate drops
     for index, net in enumerate(["tp", "tn", "bp", "bn"]):
-        x_trunk[net] = right + [0.0, 0.8, 2.0, 2.8][index]
+        x_trunk[net] = plates + [0.8, 1.6, 0.0, 2.4][index]
     extra = {net: [] for net in x_trunk}
     for kind, (row_left, row_right), row_y, height in spans:
         if kind == "row":
@@ -392,7 +426,7 @@ def main():
     # CAPACITOR ARRAY AND ITS EXITS
     # The array sits beside the tail row so that its vss line crosses no track
     tail_span = [span for span in spans if span[0] == "row" and span[3] > 10][0]
-    ends = array(right + 8.0, tail_span[2] + tail_span[3] / 2 - UNIT / 2)
+    ends = array(plates + 8.0, tail_span[2] + tail_span[3] / 2 - UNIT / 2)
     for net, lane in (("tp", "a"), ("tn", "b")):
         x, y = x_trunk[net], ends["lanes"][lane]
         box("TopMetal1", x - 0.82, y - 1.0, ends["exit"], y + 1.0)
@@ -401,12 +435,15 @@ def main():
         cut("Via4", x, y)
         box("Metal4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
         extra[net].append(y)
-    for net, lane in (("bp", "a"), ("bn", "b")):
+    for net, lane, step in (("bp", "a", 1.3), ("bn", "b", -1.3)):
         x, y = x_trunk[net], ends["lanes"][lane]
-        box("Metal5", x - 0.5, y - 0.5, ends["exit"], y + 0.5)
-        cut("Via4", x, y)
-        box("Metal4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-        extra[net].append(y)
+        turn = plates + 4.0
+        box("Metal5", turn - 0.5, y - 0.5, ends["exit"], y + 0.5)
+        box("Metal5", turn - 0.5, y - 0.5, turn + 0.5, y + step + 0.5 * (1 if step > 0 else -1))
+        box("Metal5", x - 0.5, y + step - 0.5, turn + 0.5, y + step + 0.5)
+        cut("Via4", x, y + step)
+        box("Metal4", x - 0.2, y + step - 0.2, x + 0.2, y + step + 0.2)
+        extra[net].append(y + step)
 
     ring_x, ring_y = ends["vss"]
     box("Metal5", ring_x - 2.0, ring_y - 0.5, ring_x, ring_y + 0.5)

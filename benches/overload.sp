@@ -1,0 +1,50 @@
+overload: top-plate residue of a 300 mV overload after one tracking phase, on the whole circuit
+.include benches/fixture.spice
+.include circuits/comparator_core.spice
+.include circuits/comparator.spice
+.control
+let overload_ok = 1
+let vdd_value = @vsupply[dc]
+
+* -300 mV held from the first sampling edge, zero difference from 10 ns on, both at 0.5 V
+alter vinp pwl = [ 0 0.35 10e-9 0.35 10.1e-9 0.5 ]
+alter vinn pwl = [ 0 0.65 10e-9 0.65 10.1e-9 0.5 ]
+tran 50p 56n
+
+let overload_end = time[length(time) - 1]
+if overload_end < 55.9e-9
+  echo "overload: transient stopped at $&overload_end s"
+  let overload_ok = 0
+end
+
+* SAMPLING INSTANT AND RESIDUE
+* The second phi1a fall freezes whatever the reset has left on the top plates
+let top_difference = v(xdut.xcore.tp) - v(xdut.xcore.tn)
+let half_supply = vdd_value / 2
+let sample_time = -1
+let held = 0
+let residue_top = 1
+meas tran sample_time when v(xdut.phi1a)=half_supply fall=2
+meas tran held find top_difference at=20e-9
+meas tran residue_top find top_difference at=sample_time
+if sample_time < 40e-9
+  echo "overload: no second phi1a fall"
+  let overload_ok = 0
+end
+
+* ALPHA FROM THE HELD OVERLOAD
+let alpha = abs(held) / 0.3
+if alpha < 0.5
+  echo "overload: held difference $&held V gives no plausible alpha"
+  let overload_ok = 0
+end
+
+if overload_ok = 1
+  let residue_uv = 1e6 * abs(residue_top) / alpha
+  echo "alpha = $&alpha"
+  let sample_ns = 1e9 * sample_time
+  echo "sample_ns = $&sample_ns"
+  echo "residue_uv = $&residue_uv"
+end
+.endc
+.end

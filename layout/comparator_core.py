@@ -406,14 +406,14 @@ def main():
     right = max(span[1][1] for span in spans) + 3.0
     # The n trunk of each pair mirrors its p trunk about the centre line, so the pair's tracks
     # are mirror images too
-    left_nets = ["pre_p", "side_p", "outp", "tail", "latch_clk", "vdd", "vss"]
+    left_nets = ["pre_p", "side_p", "outp", "tail", "vdd", "latch_clk", "vss"]
     x_trunk = {net: left - index * TRUNK_PITCH for index, net in enumerate(left_nets)}
     for net in ("pre_n", "side_n", "outn"):
         x_trunk[net] = -x_trunk[net.replace("_n", "_p").replace("outn", "outp")]
     plates = right + 3 * TRUNK_PITCH + 3.0
     # bp and bn stand outside tp and tn, and their exits step out to pass the plate drops
     for index, net in enumerate(["tp", "tn", "bp", "bn"]):
-        x_trunk[net] = plates + [0.8, 1.6, 0.0, 2.4][index]
+        x_trunk[net] = plates + [1.2, 3.2, 0.0, 4.4][index]
     extra = {net: [] for net in x_trunk}
     for kind, (row_left, row_right), row_y, height in spans:
         if kind == "row":
@@ -437,7 +437,7 @@ def main():
         extra[net].append(y)
     for net, lane, step in (("bp", "a", 1.3), ("bn", "b", -1.3)):
         x, y = x_trunk[net], ends["lanes"][lane]
-        turn = plates + 4.0
+        turn = plates + 5.0
         box("Metal5", turn - 0.5, y - 0.5, ends["exit"], y + 0.5)
         box("Metal5", turn - 0.5, y - 0.5, turn + 0.5, y + step + 0.5 * (1 if step > 0 else -1))
         box("Metal5", x - 0.5, y + step - 0.5, turn + 0.5, y + step + 0.5)

@@ -23,3 +23,31 @@ def test_noise_prints_nothing_when_the_pair_carries_no_current():
     figures, log = run_bench("noise", STANDIN, {"standin_mid": 1.15})
     assert "noise_mv" not in figures
     assert "does not carry its current" in log
+
+
+def test_latch_share_is_the_integration_of_its_input_density():
+    resistance = 1e3
+    figures, log = run_bench("noise", STANDIN, {"standin_latch_r": resistance})
+    assert "noise_mv" in figures, log[-3000:]
+    threshold = figures["latch_threshold_v"]
+    assert 0.2 < threshold < 0.6
+    latch_time = 20e-15 * threshold / 100e-6
+    assert abs(figures["latch_time_ps"] / (1e12 * latch_time) - 1) < 0.03
+    band = 1 / (2 * latch_time) - 1e3
+    latch = 1000 * math.sqrt(8 * KT * resistance * band) / (0.75 * 5)
+    assert abs(figures["latch_mv"] / latch - 1) < 0.05
+    total = math.sqrt(figures["sampled_mv"] ** 2 + figures["hold_mv"] ** 2 + latch**2)
+    assert abs(figures["noise_mv"] / total - 1) < 0.02
+
+
+def test_noise_prints_nothing_without_an_operating_point():
+    figures, log = run_bench("noise", STANDIN, {"standin_unsolvable": 1}, timeout=300)
+    assert "noise_mv" not in figures
+    assert "Transient op started" not in log
+    assert "found no operating point" in log
+
+
+def test_noise_prints_nothing_when_the_latch_never_falls():
+    figures, log = run_bench("noise", STANDIN, {"standin_latch_current": 0})
+    assert "noise_mv" not in figures
+    assert "no output fall" in log

@@ -3,8 +3,12 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEMO_LOG := build/signoff/comparator.sim.function_long/spec/function_long/typical/run.log
+CROSSINGS := signoff/crossings/crossings.toml
+CROSSING_CORNERS := slow_cold fast_hot_low fast_hot_high slow_hot_bcs fast_cold_wcs
+CROSSING_BENCHES := block_phase_gen block_sampler block_preamp block_strongarm function
+CROSSING_LOGS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner).$(bench).log))
 
-.PHONY: test unit signoff demo
+.PHONY: test unit signoff demo crossings
 
 test: unit signoff
 
@@ -22,3 +26,17 @@ signoff:
 demo:
 	$(SIGNOFF) sim signoff/comparator.toml function_long --corner typical
 	@grep -E '^(decision|sequence):' $(DEMO_LOG)
+
+# Block benches and the function bench at the crossings of the ranges, outside CI, two at a time.
+# Every run is kept; the target fails if a run gave no figures or a row was missed.
+crossings:
+	@rm -f $(CROSSING_LOGS)
+	@$(MAKE) --no-print-directory -j2 $(CROSSING_LOGS)
+	@grep -H -E "^(row |exit )" $(CROSSING_LOGS)
+	@! grep -q -E "^(exit [1-9]|row .*(missed|not measured))" $(CROSSING_LOGS)
+
+build/crossings/%.log:
+	@mkdir -p $(@D)
+	@echo "== $(SIGNOFF) sim $(CROSSINGS) $(lastword $(subst ., ,$*)) --corner $(firstword $(subst ., ,$*))"
+	@$(SIGNOFF) sim $(CROSSINGS) $(lastword $(subst ., ,$*)) --corner $(firstword $(subst ., ,$*)) -j 1 \
+		--out build/crossings/$* > $@.part 2>&1; echo "exit $$?" >> $@.part; mv $@.part $@

@@ -117,14 +117,27 @@ if hold_gate > 0.9
   let noise_ok = 0
   let hold_gate = 0.8
 end
-alter vhold_phi1a dc = $&hold_gate
 
-op
-let top_error = abs(v(xdut.xcore.tp) - v(xdut.vcm)) + abs(v(xdut.xcore.tn) - v(xdut.vcm))
-let load_drop = v(vdd) - (v(xdut.xcore.pre_p) + v(xdut.xcore.pre_n)) / 2
-let pre_common = (v(xdut.xcore.pre_p) + v(xdut.xcore.pre_n)) / 2
-let threshold = v(vdd) - v(threshold_gate)
-destroy all
+* A fresh operating point can settle the plates elsewhere than the sweep did, so S2's gate is
+* raised by a step at a time, four at most, until this one holds them too
+let attempts = 0
+let settled = 0
+while settled = 0
+  alter vhold_phi1a dc = $&hold_gate
+  let top_error = 1
+  op
+  let top_error = abs(v(xdut.xcore.tp) - v(xdut.vcm)) + abs(v(xdut.xcore.tn) - v(xdut.vcm))
+  let load_drop = v(vdd) - (v(xdut.xcore.pre_p) + v(xdut.xcore.pre_n)) / 2
+  let pre_common = (v(xdut.xcore.pre_p) + v(xdut.xcore.pre_n)) / 2
+  let threshold = v(vdd) - v(threshold_gate)
+  destroy all
+  let attempts = attempts + 1
+  if top_error < 0.005 | attempts >= 4
+    let settled = 1
+  else
+    let hold_gate = hold_gate + 0.025
+  end
+end
 if top_error >= 0.005
   echo "noise: top plates not within 5 mV of vcm at the chosen S2 gate bias"
   let noise_ok = 0

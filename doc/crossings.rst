@@ -1,0 +1,334 @@
+Crossings of the ranges
+=======================
+
+The four sign-off corners pair slow transistors with worst-case passives and low supply, and fast
+transistors with best-case passives, high supply and cold. The specification's ranges also allow
+the crossings below, and each block bench and the function bench is run once at each of them,
+outside CI. Every figure here is from the schematic (transistors, kit junction areas, estimated
+wire loads).
+
+Crossings
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 10 10 12 40
+
+   * - Crossing
+     - Process
+     - vdd
+     - Temperature
+     - Passives
+     - What it stresses
+   * - slow_cold
+     - ss
+     - 1.08 V
+     - -40 C
+     - wcs
+     - switch resistance and vcm (the sign-off corner of that name)
+   * - fast_hot_low
+     - ff
+     - 1.08 V
+     - 125 C
+     - bcs
+     - leakage of the floating plates with the least gate drive
+   * - fast_hot_high
+     - ff
+     - 1.32 V
+     - 125 C
+     - bcs
+     - leakage of the floating plates, largest switch charge
+   * - slow_hot_bcs
+     - ss
+     - 1.08 V
+     - 125 C
+     - bcs
+     - preamp gain and tail headroom with the shortest resistors
+   * - fast_cold_wcs
+     - ff
+     - 1.32 V
+     - -40 C
+     - wcs
+     - phase timing and preamp output common mode with the longest resistors
+
+The corners are defined in ``signoff/crossings/crossings.toml``, which includes the locked limits
+and lists the schematic cells itself, so that the block benches keep their blocks once the drawn
+core replaces them in the main configuration. It lies outside ``signoff/*.toml``, so CI never runs
+it. ``make crossings`` runs the 25 cases two at a time and keeps each log in ``build/crossings/``.
+One case is run by hand with::
+
+   signoff sim signoff/crossings/crossings.toml BENCH --corner CROSSING
+
+where BENCH is one of block_phase_gen, block_sampler, block_preamp, block_strongarm and function.
+The whole set took about 7.5 minutes of wall time on this machine.
+
+Results
+-------
+
+Whole circuit
+~~~~~~~~~~~~~
+
+The function bench (8 decisions at 2 mV, both common-mode ends, each after 300 mV of the other
+sign) made no wrong decision at any crossing, so function_corners is met there. The noise bench
+was also run by hand at the two crossings with the least preamp gain (``signoff sim
+signoff/crossings/crossings.toml noise --corner fast_hot_low``, and slow_hot_bcs); it is not part
+of ``make crossings``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - slow_cold
+     - fast_hot_low
+     - fast_hot_high
+     - slow_hot_bcs
+     - fast_cold_wcs
+   * - function errors (of 8)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - noise_mv at 125 C (at most 0.8)
+     - not run
+     - 0.385
+     - not run
+     - 0.381
+     - not run
+
+Phase generator
+~~~~~~~~~~~~~~~
+
+Every target is met at every crossing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure (target)
+     - slow_cold
+     - fast_hot_low
+     - fast_hot_high
+     - slow_hot_bcs
+     - fast_cold_wcs
+   * - phi1a lead, ns (> 0)
+     - 0.55
+     - 0.39
+     - 0.29
+     - 0.57
+     - 0.25
+   * - nonoverlap, ns (at least 0.2)
+     - 0.55
+     - 0.37
+     - 0.27
+     - 0.57
+     - 0.23
+   * - latch_clk after phi2, ns (1.5 to 3.5)
+     - 2.96
+     - 1.90
+     - 1.79
+     - 2.05
+     - 2.44
+   * - phi1 high, ns (at least 20)
+     - 24.6
+     - 24.7
+     - 24.8
+     - 24.6
+     - 24.8
+   * - edge, ps (at most 150)
+     - 87
+     - 81
+     - 64
+     - 102
+     - 53
+   * - power, uW
+     - 15.0
+     - 19.6
+     - 33.6
+     - 15.4
+     - 29.0
+
+The nonoverlap is the smaller of the two edges (nonoverlap_fall_ns and nonoverlap_rise_ns).
+
+Sampler
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure (target)
+     - slow_cold
+     - fast_hot_low
+     - fast_hot_high
+     - slow_hot_bcs
+     - fast_cold_wcs
+   * - overload residue, uV (at most 50)
+     - 33.1
+     - 0.22
+     - 0.02
+     - 3.10
+     - 0.02
+   * - S2 charge step, mV (at most 20)
+     - -22.1
+     - -37.7
+     - -47.6
+     - -30.9
+     - -33.1
+   * - held common mode, mV
+     - 7.2
+     - -54.8
+     - -39.0
+     - 12.3
+     - 27.1
+   * - alpha
+     - 0.818
+     - 0.774
+     - 0.778
+     - 0.785
+     - 0.801
+
+- The residue row (overload_residue) is met everywhere, and slow_cold stays the worst case.
+- The S2 charge step misses the plan's 20 mV at every crossing, as it does at the sign-off corners
+  (38 mV at fast_cold). The largest step is 47.6 mV at fast_hot_high. The phi2 dummies take the
+  charge back before the latch clock, and no row moves with it.
+- At 125 C on fast transistors the held common mode ends 39 to 55 mV below its reset level,
+  where the four sign-off corners stay 7 to 34 mV above it. Leakage of the off switches at
+  125 C pulls the floating plates down during the 25 ns hold. The preamp then runs 55 mV below
+  vcm, with its tail deeper in triode than the preamp bench shows.
+
+Preamplifier
+~~~~~~~~~~~~
+
+The preamp bench biases the block from its own replica of bias_gen (one tail unit and one pair
+unit on a 20 um rppd, each fed 10 uA), so vcm below is that replica's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure (target)
+     - slow_cold
+     - fast_hot_low
+     - fast_hot_high
+     - slow_hot_bcs
+     - fast_cold_wcs
+   * - gain (at least 5)
+     - 7.08
+     - 4.32
+     - 4.57
+     - 4.07
+     - 7.94
+   * - output common mode, V (at least 0.70)
+     - 0.775
+     - 0.782
+     - 1.018
+     - 0.803
+     - 0.991
+   * - settling to 5%, ns (before latch_clk)
+     - 1.60
+     - 1.44
+     - 1.48
+     - 1.41
+     - 1.70
+   * - vcm, V (at most 0.50)
+     - 0.493
+     - 0.270
+     - 0.270
+     - 0.361
+     - 0.402
+   * - tail current, uA (60)
+     - 50.7
+     - 58.8
+     - 59.5
+     - 54.5
+     - 54.6
+   * - tail above Vdsat, mV (at least 50)
+     - 30.9
+     - -39.1
+     - -32.6
+     - -38.0
+     - 35.6
+   * - input noise, uV
+     - 123
+     - 225
+     - 216
+     - 237
+     - 113
+
+- The gain misses 5 at the three hot crossings. The lowest, 4.07 at slow_hot_bcs, is below the
+  4.7 of slow_hot, because bcs resistors shorten the loads by 10%. The pair is in weak inversion,
+  so its gm per current falls as the temperature rises.
+- The tail headroom misses 50 mV at every crossing, as at the sign-off corners. It is 39 mV below
+  Vdsat at fast_hot_low and slow_hot_bcs, where the low vcm leaves the tail in triode. The tail
+  still carries 55 to 59 uA.
+- Settling ends before latch_clk at every crossing (compare the phase generator's latch_clk
+  delay), so the latch sees the held difference.
+
+StrongARM latch
+~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - slow_cold
+     - fast_hot_low
+     - fast_hot_high
+     - slow_hot_bcs
+     - fast_cold_wcs
+   * - resets every node, decides every cycle
+     - yes
+     - yes
+     - yes
+     - yes
+     - yes
+   * - delay at 1 to 8 mV, ns
+     - 0.46
+     - 0.24
+     - 0.25
+     - 0.36
+     - 0.30
+   * - output that stays high, minimum, V
+     - 0.47
+     - 0.41
+     - 0.51
+     - 0.43
+     - 0.53
+   * - differential kickback, mV
+     - 5.9
+     - 5.0
+     - 5.1
+     - 5.1
+     - 5.7
+   * - power, uW
+     - 3.4
+     - 5.1
+     - 7.4
+     - 4.1
+     - 6.0
+
+The losing output dips to 0.41 V at fast_hot_low, a little below the 0.42 V seen at the sign-off
+corners. The SR latch still decides right at every crossing (function bench above).
+
+Bias generator
+~~~~~~~~~~~~~~
+
+bias_gen has no bench of its own. It runs inside the function and sampler benches, which pass at
+every crossing, and its structure is the preamp bench's replica, whose vcm stays at or below
+0.493 V (slow_cold). Its total current (at most 30 uA) is not measured at the crossings.
+
+Open items
+----------
+
+- Preamp gain below 5 at fast_hot_low (4.32), fast_hot_high (4.57) and slow_hot_bcs (4.07),
+  schematic, preamp bench. The rows that rest on the gain are met there (function, noise).
+- Tail headroom below 50 mV at every crossing, as at the sign-off corners.
+- S2 charge step above 20 mV at every crossing, as at the sign-off corners.
+- Held common mode 39 to 55 mV below reset at 125 C on fast transistors.
+- bias_gen's current is not measured at the crossings, because no bench prints it.
+
+No circuit was changed for the crossings. The noise bench was run at two crossings only, and the
+offset, delay and threshold benches were not run at any crossing.

@@ -1,18 +1,24 @@
-function: 2 mV at both common-mode ends, each after 300 mV of the other sign
+Function: 2 mV at both common-mode ends, after 300 mV of the other sign and 2 mV of the same
 .include benches/fixture.spice
 .include circuits/comparator_core.spice
 .include circuits/comparator.spice
 .control
-compose seq_cm values 0.2 0.2 0.2 0.2 0.5 0.5 0.5 0.5
-compose seq_vd values (-0.3) 0.002 0.3 (-0.002) (-0.3) 0.002 0.3 (-0.002)
-compose seq_bus values 0 0 0 0 0 0 0 0
-compose seq_idle values 0 0 0 0 0 0 0 0
+* Pairs of one sign keep q, so the held output is judged while the losing StrongARM output dips
+compose seq_cm values 0.2 0.2 0.2 0.2 0.2 0.2 0.2 0.5 0.5 0.5 0.5 0.5 0.5 0.5
+compose seq_vd values (-0.3) 0.002 0.002 0.3 (-0.002) (-0.002) (-0.3) 0.3 (-0.002) (-0.002) (-0.3) 0.002 0.002 0.3
+compose seq_bus values 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+compose seq_idle values 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 .endc
 .include benches/sequence.inc
 .control
+if excursion_pct < 0
+  echo "function: no judged cycle kept its level, so no held output was judged"
+  let sequence_ok = 0
+end
 if sequence_ok = 1
   echo "errors = $&errors"
   echo "decisions = $&decisions"
+  echo "excursion_pct = $&excursion_pct"
 end
 .endc
 .end

@@ -1,4 +1,4 @@
-function_long: 24 decisions on both paths, both common-mode ends and a supply square wave
+function_long: 29 decisions on both paths, both common-mode ends and a supply square wave
 .include benches/fixture.spice
 .include circuits/comparator_core.spice
 .include circuits/comparator.spice
@@ -7,16 +7,21 @@ function_long: 24 decisions on both paths, both common-mode ends and a supply sq
 alter vsupply_step pulse = [ 0.03 (-0.03) 3.7n 100p 100p 68.4n 136.99n ]
 
 * inp at vdd is entered as common mode 0.775 V and 0.85 V of difference
-compose seq_cm values 0.35 0.35 0.35 0.35 0.35 0.35 0.2 0.2 0.2 0.2 0.2 0.5 0.5 0.5 0.5 0.5 0.775 0.35 0.35 0.35 0.35 0.35 0.35 0.2 0.5
-compose seq_vd values 0.002 (-0.002) 0.3 (-0.002) (-0.3) 0.002 0.002 (-0.3) 0.002 0.3 (-0.002) (-0.002) 0.3 (-0.002) (-0.3) 0.002 0.85 (-0.002) 0 0.002 (-0.3) 0.002 0.3 (-0.002) 0.002
-compose seq_bus values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1
-compose seq_idle values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 0 0 0 0 0 0
+compose seq_cm values 0.35 0.35 0.35 0.35 0.35 0.35 0.2 0.2 0.2 0.2 0.2 0.2 0.2 0.2 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.775 0.35 0.35 0.35 0.35 0.35 0.35 0.2 0.5
+compose seq_vd values 0.002 (-0.002) 0.3 (-0.002) (-0.3) 0.002 0.002 (-0.3) 0.002 0.002 0.3 (-0.002) (-0.002) (-0.3) (-0.002) (-0.002) 0.3 (-0.002) (-0.3) 0.002 0.002 0.85 (-0.002) 0 0.002 (-0.3) 0.002 0.3 (-0.002) 0.002
+compose seq_bus values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1
+compose seq_idle values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 0 0 0 0 0 0
 .endc
 .include benches/sequence.inc
 .control
+if excursion_pct < 0
+  echo "function: no judged cycle kept its level, so no held output was judged"
+  let sequence_ok = 0
+end
 if sequence_ok = 1
   echo "errors = $&errors"
   echo "decisions = $&decisions"
+  echo "excursion_pct = $&excursion_pct"
 end
 .endc
 .end

@@ -2,7 +2,9 @@
 * Caller sets vectors seq_cm and seq_vd (V, one entry a decision), seq_bus (1 through the test bus)
 * and seq_idle (1 for a change-over period with both selects low, not judged). Cycle k decides at
 * the clk fall at 1 ns + k * 50 ns, and its input is applied 10 ns after the previous fall, during
-* the hold phase. Leaves errors, decisions and sequence_ok (0 when the run or a strobe failed).
+* the hold phase. Leaves errors, decisions, excursion_pct and sequence_ok (0 when the run, a
+* strobe or an output measure failed). excursion_pct is the largest departure, in % of vdd, of an
+* output that kept its level from its rail, or -1 when no judged cycle kept its level.
 * Every wave value is positive, because a minus sign in a list would join two entries.
 .control
 let seq_supply_nominal = @vsupply[dc]
@@ -20,7 +22,8 @@ end
 if sequence_ok = 0
   echo "sequence: the input vectors differ in length"
 end
-let seq_stop = 1e-9 + 50e-9 * (seq_count - 1) + 21e-9
+* The run ends at the clk fall after the last cycle, so that every cycle is judged whole
+let seq_stop = 1e-9 + 50e-9 * seq_count
 set wave_p = ( )
 set wave_n = ( )
 set wave_bp = ( )
@@ -88,9 +91,23 @@ if seq_end < seq_stop * 0.9999
   let sequence_ok = 0
 end
 
-* STROBE EVERY DECISION
+* MID-SUPPLY CROSSINGS
+* A crossing is a change of side between two time points. The simulator's step stays at or
+* below 50 ps, so a runt of 0.1 ns or longer is seen.
+let seq_points = length(time)
+let seq_q_high = v(q) gt (0.5 * v(vdd))
+let seq_qb_high = v(qb) gt (0.5 * v(vdd))
+let seq_q_edges = abs(seq_q_high[1, seq_points - 1] - seq_q_high[0, seq_points - 2])
+let seq_qb_edges = abs(seq_qb_high[1, seq_points - 1] - seq_qb_high[0, seq_points - 2])
+let seq_edge_time = time[1, seq_points - 1]
+
+* STROBE AND HELD OUTPUTS OF EVERY DECISION
+* Each cycle is judged from its clk fall to the next. An output may cross mid-supply once, and an
+* output that keeps its level must stay within 10% of vdd of its rail, as a trip path that reads
+* q without a clock would otherwise see a runt.
 let errors = 0
 let decisions = 0
+let excursion_pct = -1
 let seq_k = 0
 while seq_k < seq_count
   if seq_idle[seq_k] = 0
@@ -119,13 +136,64 @@ while seq_k < seq_count
     if seq_vd[seq_k] > 0
       let seq_expected = 1
     end
+
+    let seq_start = 1e-9 + 50e-9 * seq_k
+    let seq_end_window = seq_start + 50e-9
+    let seq_inside = (time ge seq_start) and (time le seq_end_window)
+    let seq_edge_inside = (seq_edge_time gt seq_start) and (seq_edge_time le seq_end_window)
+    let seq_window_points = mean(seq_inside) * seq_points
+    if seq_window_points < 500
+      echo "sequence: cycle $&seq_k holds $&seq_window_points time points, too few to see a runt"
+      let sequence_ok = 0
+    end
+    let seq_q_crossings = floor(mean(seq_q_edges * seq_edge_inside) * (seq_points - 1) + 0.5)
+    let seq_qb_crossings = floor(mean(seq_qb_edges * seq_edge_inside) * (seq_points - 1) + 0.5)
+
+    * an output without a crossing kept its level, and its departure is from the nearer rail
+    let seq_q_departure = vecmax(v(q) * seq_inside)
+    let seq_q_drop = vecmax((v(vdd) - v(q)) * seq_inside)
+    if seq_q_drop < seq_q_departure
+      let seq_q_departure = seq_q_drop
+    end
+    let seq_qb_departure = vecmax(v(qb) * seq_inside)
+    let seq_qb_drop = vecmax((v(vdd) - v(qb)) * seq_inside)
+    if seq_qb_drop < seq_qb_departure
+      let seq_qb_departure = seq_qb_drop
+    end
+    let seq_held_pct = -1
+    if seq_q_crossings = 0
+      let seq_held_pct = 100 * seq_q_departure / seq_supply_nominal
+    end
+    if seq_qb_crossings = 0
+      if 100 * seq_qb_departure / seq_supply_nominal > seq_held_pct
+        let seq_held_pct = 100 * seq_qb_departure / seq_supply_nominal
+      end
+    end
+    if seq_held_pct > excursion_pct
+      let excursion_pct = seq_held_pct
+    end
+    let seq_wrong = 0
+    if seq_q_crossings > 1
+      let seq_wrong = 1
+    end
+    if seq_qb_crossings > 1
+      let seq_wrong = 1
+    end
+    if seq_held_pct > 10
+      let seq_wrong = 1
+    end
+
     let seq_this_vd = seq_vd[seq_k]
     let seq_this_cm = seq_cm[seq_k]
     let seq_this_bus = seq_bus[seq_k]
-    echo "decision: cycle $&seq_k, input $&seq_this_vd V at $&seq_this_cm V, bus $&seq_this_bus, q $&seq_decision"
+    set seq_outputs = "crossings $&seq_q_crossings and $&seq_qb_crossings, held excursion $&seq_held_pct % of vdd"
+    echo "decision: cycle $&seq_k, input $&seq_this_vd V at $&seq_this_cm V, bus $&seq_this_bus, q $&seq_decision, $seq_outputs"
     if seq_decision <> seq_expected
+      let seq_wrong = 1
+    end
+    if seq_wrong = 1
       let errors = errors + 1
-      echo "sequence: cycle $&seq_k input $&seq_this_vd V at $&seq_this_cm V decided $&seq_decision"
+      echo "sequence: cycle $&seq_k input $&seq_this_vd V at $&seq_this_cm V decided $&seq_decision, $seq_outputs"
     end
     let decisions = decisions + 1
   end

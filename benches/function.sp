@@ -1,5 +1,8 @@
-Function: 2 mV at both common-mode ends, after 300 mV of the other sign and 2 mV of the same
+function: 2 mV at both common-mode ends, after 300 mV of the other sign and 2 mV of the same
 .include benches/fixture.spice
+.include circuits/phase_gen.spice
+.include circuits/bias_gen.spice
+.include circuits/sr_latch.spice
 .include circuits/comparator_core.spice
 .include circuits/comparator.spice
 .control

@@ -95,6 +95,37 @@ The output that stays high dips (open)
    right. It costs no decision in the function benches, and the delay bench measures q's final
    edge. A fix would buffer outp and outn or raise the PMOS pair, and waits for the corner work.
 
+Drawn core
+----------
+
+Systematic offset of the first extraction
+   The first drawn core decided +2 mV after -300 mV wrongly at typical (function bench, extracted
+   core) and had 5.37 mV of offset without mismatch (offset bench, typical, no samples). Removing
+   the extracted capacitances of outp, outn and the StrongARM's inner nodes from a copy of the
+   netlist brought it to 0.14 mV. Cause: every channel track had whatever neighbour the net list
+   gave it, so outn ran beside latch_clk for 6.1 fF against 1.4 fF on outp, and all trunks stood in
+   one column on the left. Fix: the two nets of every pair lie side by side between shields on
+   vss or vdd, their tracks are drawn to the same extent, the n trunk of each pair mirrors the p
+   trunk about the centre line, S3 has one finger so that its strips mirror too, and the preamp's
+   B halves are mirrored. The offset without mismatch is -0.25 mV (offset bench, typical).
+
+latch_clk beside outp
+   With the latch_clk trunk next to the outp trunk, 0.44 fF more from latch_clk to outp than to
+   outn gave -0.91 mV of offset without mismatch (offset bench, typical, extracted core), and
+   +0.14 mV with latch_clk's extracted capacitances removed. Fix: the latch_clk trunk stands
+   between the vdd and vss trunks, -0.25 mV.
+
+Tail fingers wider than the bias unit's
+   The tail was first drawn with two 20 um fingers a unit while bias_gen's unit had eight 5 um
+   fingers. The extracted core then made 2 wrong decisions of 8 at slow_cold, +2 mV after -300 mV
+   and -2 mV after +300 mV at 0.5 V common mode (function bench), and the schematic with the same
+   tail made 3. The preamp output before the latch clock had the right sign and about 10 mV, so
+   the StrongARM decided against it. Cause: the kit's NMOS threshold depends on finger width, so
+   the mirror ratio moved with the fingering and the tail's operating point with it. Fix: the tail
+   units in the preamp and the bias units in bias_gen have the same two 20 um fingers, which also
+   keeps the extracted netlist at 12 tail devices instead of 48. No wrong decision at any corner
+   since (function bench, extracted core).
+
 Benches and measurement code
 ----------------------------
 

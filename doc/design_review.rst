@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any design work by reviewers who saw only the specification and the plan.
 Their findings, each with a failing case worked by hand, are kept below with the fix that the plan
-took and the run that now covers it. A second reading of the plan later added case S1.
+took and the run that now covers it. A second reading of the plan later added case S1, a review of
+the first circuit cases C1 to C4, and a review of the plan for the drawn core cases D1 to D4.
 
 Findings of the first review
 ----------------------------
@@ -116,3 +117,100 @@ Second reading of the plan
        slow_cold and 0.5 V, so S1 was widened to 14 um (33 uV, sampler block bench, schematic). Every
        measured delay cycle follows a 300 mV cycle of the other sign.
      - overload_residue (sampler block bench, every corner); delay; function
+
+Review of the first circuit
+---------------------------
+
+The landed schematic was read block by block and run at fast_cold and slow_cold (block benches) and
+at the four corners (a four-decision deck). Four cases remained.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - A decision that keeps the last one lifts the held output while the losing StrongARM output
+       dips, because that output drove the NAND's pull-up directly. A 2 mV decision after 2 mV of
+       the same sign moved q by 14.4% of vdd at typical, 12.1% at slow_hot and 19.3% at fast_cold
+       (function bench with the new judgement, schematic).
+     - breaks "holds each decision for a full cycle"
+     - The function benches count a cycle as wrong when an output crosses mid-supply twice or a held
+       output leaves its rail by more than 10% of vdd, print the largest excursion, and include
+       equal-sign 2 mV pairs at both common-mode ends. The SR latch takes outp and outn through
+       input inverters, and each pull-up is gated off by the other side's inverter. At most 2.39%
+       at every corner (function, schematic).
+     - function_corners; function_typical; core_function; tests/test_sequence.py (stand-ins that
+       glitch by 12% and 9.5%, and that cross twice)
+   * - C2
+     - The noise bench held the StrongARM in reset, so the latch's own noise never entered the
+       estimate.
+     - estimate incomplete
+     - The latch's input-referred density at the start of evaluation (latch_clk high, equal inputs)
+       is integrated to 1/(2T), where T runs from the latch_clk 50% point until the outputs have
+       fallen by one PMOS threshold. It is printed as latch_mv and added in quadrature: 0.189 mV of
+       0.403 mV at fast_cold, 125 C (noise bench, schematic).
+     - noise; tests/test_noise.py (known latch share on a stand-in)
+   * - C3
+     - The noise bench's first operating points fell back to a transient one at typical and both
+       slow corners.
+     - measurement risk
+     - The transient fallback is off, the floating nodes have nodesets, and the S2 gate is found by
+       DC sweeps that start each point from the one before and a fresh operating point that confirms
+       the plates within 5 mV. An analysis that does not run leaves a failing value, so no figure is
+       printed.
+     - noise at the four corners; tests/test_noise.py (a stand-in with no operating point)
+   * - C4
+     - No statement that no stability or start-up row applies.
+     - documentation
+     - The README says why: no block has feedback and none is self-biased.
+     - README
+
+Review of the plan for the drawn core
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - Once comparator_core has its layout key every deck simulates the extracted GDS, so a fault
+       that patches circuits/strongarm.spice alone reaches no simulation and is never caught.
+     - blocks the landing
+     - The StrongARM reset fault patches the schematic and the layout script together and is
+       rebuilt by make layout. The swapped MIM plates are a patch of the layout script, rebuilt the
+       same way.
+     - faults of signoff/comparator.toml (function_corners) and signoff/core.toml (lvs)
+   * - D2
+     - The sampler block bench instantiates sampler, preamp and bias_gen by name, which the main
+       configuration no longer supplies, so overload_residue could not run.
+     - blocks the landing
+     - The residue is measured in a whole-circuit deck (benches/overload.sp) from xdut.xcore.tp and
+       tn on the extracted core, at the second phi1a fall after a -300 mV hold. The block benches run
+       in the crossings configuration, which lists the schematic blocks, and say so.
+     - overload_residue at every corner
+   * - D3
+     - Magic extracts one device a finger, so a search and CI grow with the number of fingers.
+     - margin risk on CI time
+     - The tail units are drawn and simulated with two 20 um fingers each (12 tail devices instead of
+       48), and bias_gen's units match them. One search on the extracted core takes 25.8 s at typical
+       (offset bench, one core, other work on the machine), against 16.4 s on the schematic.
+     - README run time
+   * - D4
+     - ABA over BAB is not common centroid across two rows, and a top plate routed round the array
+       gains 5 to 10 fF on one side only.
+     - breaks the common-centroid requirement; margin risk
+     - Each side of the preamp pair is six single-finger 6/0.5 um halves, ABABAB over BABABA. The tp
+       and tn routes are mirror images about the axis between the rows, except that each jumper into
+       its inner pair sits in the opposite outer gap, so both have equal lengths and neither crosses
+       the other. They need no TopMetal2 crossing at all.
+     - lvs; cm_shift and testbus_agreement on the extracted core

@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each failure met while building the comparator, with its cause and the fix. Figures are from the
-schematic at the bench and corner named. Open items are marked as such and are also listed in
+Each failure met while building the comparator, with its cause and the fix. Figures name their
+bench and corner, and come from the schematic unless the extracted core is named. Open items are marked as such and are also listed in
 ``signoff/pending`` where they touch a row of the specification.
 
 Sampler
@@ -89,11 +89,20 @@ Length mismatch at short L
    With the input pair at L = 0.18 um the kit's unscaled 2 nm length sigma alone gave 2.3 mV. Fix:
    the input pair and the PMOS pair at L = 0.3 um.
 
-The output that stays high dips (open)
-   During regeneration the losing output falls to 0.42 to 0.53 V before it recovers (strongarm block
-   bench). For a moment both SR latch inputs are low and q and qb both rise, and the final state is
-   right. It costs no decision in the function benches, and the delay bench measures q's final
-   edge. A fix would buffer outp and outn or raise the PMOS pair, and waits for the corner work.
+Runt on the held output
+   When a decision keeps the last one, the losing StrongARM output dips during regeneration. In the
+   first SR latch it drove the NAND's pull-up PMOS directly, which turned on while the source-side
+   pull-down weakened. A 2 mV decision after 2 mV of the same sign moved the held output by 14.4%
+   of vdd at typical, 12.1% at slow_hot and 19.3% at fast_cold (function bench, schematic), so 4 of
+   14 cycles were counted wrong. Near the threshold it got worse: ±0.2 mV pairs reached 49% at
+   fast_cold (a copy of the function deck with the inputs changed). Fix: outp and outn drive only a
+   small inverter each and the source-side NMOS. Each pull-up is driven through a second inverter
+   and gated off by the inverter of the other output, which closes the gate one stage before the
+   loser's dip can reach the pull-up. The held output moves at most 2.4% of vdd at every corner
+   (function, four corners, and function_long, typical, schematic). A first version drove the
+   gating PMOS from outp and outn directly and raised the hysteresis to 0.74 mV and the delay to
+   1.48 ns (delay bench, slow_hot). The kept version costs 0.13 ns of delay (1.30 ns against 1.17 ns
+   at slow_hot, schematic), and the hysteresis fell from 0.11 to 0.085 mV.
 
 Drawn core
 ----------
@@ -160,6 +169,30 @@ Ideal switches in the noise stand-in
    hold noise 27 times too low. Cause: the switch conducts in the operating point but is open in AC
    and noise analysis, so the S3 loop was broken. Fix: the stand-in uses wide kit NMOS switches in
    series with 1 kOhm, whose integrated noise is kT/C whatever the resistance.
+
+Transient fallback in the noise deck
+   The first S2 gate steps (gate at -0.3 V) fell back to a transient operating point at typical,
+   slow_hot and slow_cold (noise bench, 125 C, schematic). Cause: far below the chosen bias the top
+   plates are held only by leakage, and gmin and source stepping fail. Fix: the fallback is turned
+   off, and the gate is lowered from 0.8 V in DC sweeps of four steps that stop at the first point
+   more than 5 mV off vcm. At ss with bcs passives a fresh operating point at the swept bias then
+   put the plates more than 5 mV off vcm and the deck printed nothing, so it now raises the gate by
+   up to four 25 mV steps.
+
+Latch in reset during the first latch noise analysis
+   The first latch share read 50,875 mV at typical. Cause: a pulse added by ``alter`` to a source
+   that has a DC value leaves its DC value in the operating point, so latch_clk stayed at 0. Fix:
+   the DC value is altered to vdd, 0.109 mV.
+
+Floating plate in the latch operating point
+   The latch operating point failed at slow_hot while S2 sat at its hold bias. Fix: S2 is on for the
+   latch transient and the latch noise analysis, where the top plates play no part.
+
+Stand-in that dropped its decision
+   The comparator stand-in returned q to 0 in every tracking phase, which the new judgement of the
+   held outputs rightly counts as two crossings a cycle. Fix: the stand-in holds its decision through
+   the tracking phase, with a 0.1 uV tie-break and a later-closing update switch, without which its
+   transient stopped in the idle cycle with "timestep too small".
 
 Transmission lines in the delay stand-in
    The delay stand-in first made its latch delays with lossless transmission lines, and ngspice

@@ -11,7 +11,7 @@ CROSSING_CORNERS := slow_cold fast_hot_low fast_hot_high slow_hot_bcs fast_cold_
 CROSSING_BENCHES := block_phase_gen block_sampler block_preamp block_strongarm function
 CROSSING_LOGS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner).$(bench).log))
 
-.PHONY: test unit layout rules signoff demo crossings
+.PHONY: test unit layout rules signoff demo crossings picture
 
 test: unit layout rules signoff
 
@@ -53,3 +53,8 @@ build/crossings/%.log:
 	@echo "== $(SIGNOFF) sim $(CROSSINGS) $(lastword $(subst ., ,$*)) --corner $(firstword $(subst ., ,$*))"
 	@$(SIGNOFF) sim $(CROSSINGS) $(lastword $(subst ., ,$*)) --corner $(firstword $(subst ., ,$*)) -j 1 \
 		--out build/crossings/$* > $@.part 2>&1; echo "exit $$?" >> $@.part; mv $@.part $@
+
+# The layout picture in doc/, drawn from the built GDS
+picture: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz \
+		-rd layers=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -r layout/picture.py

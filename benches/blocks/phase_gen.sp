@@ -1,4 +1,4 @@
-Phase generator block bench
+phase_gen: block bench on the schematic
 .param sel_chan_level=1 sel_bus_level=0 load=1
 .option method=gear reltol=1e-4
 

@@ -1,4 +1,4 @@
-preamp block bench
+preamp: block bench on the schematic
 
 * SUPPLY
 Vdd vdd 0 {vdd}

@@ -1,4 +1,4 @@
-sampler: overload residue over the shortest phi1, S2 charge step and held common mode
+sampler: overload residue over the shortest phi1, S2 charge step and held common mode, on the schematic blocks
 .param cm=0.5 overload=0.3 track=20n
 
 * BLOCKS AROUND THE SAMPLER

@@ -1,4 +1,4 @@
-StrongARM latch block bench
+strongarm: block bench on the schematic
 .param vcm=0.8
 .option method=gear reltol=1e-4
 

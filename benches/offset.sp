@@ -7,7 +7,7 @@ set search_p = vinp
 set search_n = vinn
 let search_cm = 0.35
 let search_stop = 11e-9
-let search_step = 50e-12
+let search_step = 100e-12
 .endc
 .include benches/threshold.inc
 .control

@@ -17,17 +17,19 @@ if overload_end < 55.9e-9
   let overload_ok = 0
 end
 
-* SAMPLING INSTANT AND RESIDUE
-* The second phi1a fall freezes whatever the reset has left on the top plates
+* RESIDUE AT THE END OF TRACKING
+* Read 0.2 ns before the second phi1a fall reaches 90% of vdd, while S2 is still fully on. Later
+* in the edge the top plates also take S2's own charge, which is no residue.
 let top_difference = v(xdut.xcore.tp) - v(xdut.xcore.tn)
-let half_supply = vdd_value / 2
-let sample_time = -1
+let edge_level = 0.9 * vdd_value
+let edge_time = -1
 let held = 0
 let residue_top = 1
-meas tran sample_time when v(xdut.phi1a)=half_supply fall=2
+meas tran edge_time when v(xdut.phi1a)=edge_level fall=2
+let sample_time = edge_time - 0.2e-9
 meas tran held find top_difference at=20e-9
 meas tran residue_top find top_difference at=sample_time
-if sample_time < 40e-9
+if edge_time < 40e-9
   echo "overload: no second phi1a fall"
   let overload_ok = 0
 end

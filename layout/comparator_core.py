@@ -194,7 +194,7 @@ def row(devices, centre, y, above, below, gap=1.0):
 
 
 def tie_to_trunk(metal_box, x_trunk):
-    """Extends a tie's Metal1 to a vss trunk and stacks vias up to Metal4 there."""
+    """Extends a tie's Metal1 to its trunk and stacks vias up to Metal4 there."""
     y = (metal_box[1] + metal_box[3]) / 2
     box("Metal1", x_trunk - 0.2, metal_box[1], metal_box[0] + 0.5, metal_box[3])
     box("Metal1", x_trunk - 0.2, y - 0.2, x_trunk + 0.2, y + 0.2)
@@ -253,8 +253,7 @@ AXIS_GAP = 22.0     # room for both exits between the rows
 def array(x0, y0):
     columns = {c: x0 + (c + 1) * PITCH for c in range(-1, 5)}
     rows = {-1: y0, 0: y0 + PITCH, 1: y0 + PITCH + AXIS_GAP, 2: y0 + 2 * PITCH + AXIS_GAP}
-    plus = {(0, 1): "a", (3, 1): "a", (1, 0): "a", (2, 0): "a",
-            (1, 1): "b", (2, 1): "b", (0, 0): "b", (3, 0): "b"}
+    working = {(0, 1), (3, 1), (1, 0), (2, 0), (1, 1), (2, 1), (0, 0), (3, 0)}
     unit = pcell("cmim", w=f"{UNIT}u", l=f"{UNIT}u")
     for c in columns:
         for r in rows:
@@ -289,7 +288,7 @@ def array(x0, y0):
     route([(gap[-1], line_bottom), (gap[-1], lanes["b"])], 2.0, 1.0)
 
     # dummy ring joins, open between the rows where the exits leave
-    ring = [(c, r) for c in columns for r in rows if (c, r) not in plus]
+    ring = [(c, r) for c in columns for r in rows if (c, r) not in working]
     for c, r in ring:
         if (c + 1, r) in ring and r in (-1, 2):
             route([(middle[c], rows[r] + UNIT / 2), (middle[c + 1], rows[r] + UNIT / 2)], 2.0, 1.0)
@@ -302,7 +301,8 @@ def array(x0, y0):
 
 # FLOORPLAN
 # Rows from the bottom: sampler switches, preamp tail, the preamp pair in two rows, loads,
-# StrongARM NMOS and PMOS. Trunks of single nets stand left of the rows, those of the plates right.
+# StrongARM NMOS and PMOS. Trunks stand left of the rows, except the n trunk of each pair, which
+# mirrors its p trunk on the right, and the plate trunks beyond it next to the capacitor array.
 def main():
     c7 = Channel(upper=["phi1_chan", "phi1_bus", "phi2", "phi1a"])
     c6 = Channel(upper=["vbn"], lower=["vss*", "inp", "inn", "vss*", "tbp", "tbn", "vss*", "bp", "bn", "vss*",

@@ -6,7 +6,7 @@ Vdd vdd 0 {vdd}
 * BIAS STAND-INS
 * One tail unit for vbn, one pair unit on an rppd for vcm, both fed 10 uA
 Ibn 0 vbn 10u
-XMbn vbn vbn 0 0 sg13_lv_nmos w=40u l=2u ng=8
+XMbn vbn vbn 0 0 sg13_lv_nmos w=40u l=2u ng=2
 Icm 0 vcm 10u
 XMcm vcm vcm cmsrc 0 sg13_lv_nmos w=12u l=0.5u ng=2
 XRcm cmsrc 0 0 rppd w=0.5u l=20u

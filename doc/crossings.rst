@@ -5,7 +5,8 @@ The four sign-off corners pair slow transistors with worst-case passives and low
 transistors with best-case passives, high supply and cold. The specification's ranges also allow
 the crossings below, and each block bench and the function bench is run once at each of them,
 outside CI. Every figure here is from the schematic (transistors, kit junction areas, estimated
-wire loads).
+wire loads), with the SR latch that holds its output without runts, S3 of one finger and tail and
+bias units of two 20 um fingers.
 
 Crossings
 ---------
@@ -60,7 +61,7 @@ One case is run by hand with::
    signoff sim signoff/crossings/crossings.toml BENCH --corner CROSSING
 
 where BENCH is one of block_phase_gen, block_sampler, block_preamp, block_strongarm and function.
-The whole set took about 7.5 minutes of wall time on this machine.
+The whole set took 7.5 to 20 minutes of wall time on this machine, depending on its other work.
 
 Results
 -------
@@ -68,8 +69,9 @@ Results
 Whole circuit
 ~~~~~~~~~~~~~
 
-The function bench (8 decisions at 2 mV, both common-mode ends, each after 300 mV of the other
-sign) made no wrong decision at any crossing, so function_corners is met there. The noise bench
+The function bench (14 decisions at 2 mV, both common-mode ends, after 300 mV of the other sign
+and 2 mV of the same) made no wrong decision at any crossing, so function_corners is met there,
+and the held output moved at most 2.39% of vdd. The noise bench
 was also run by hand at the two crossings with the least preamp gain (``signoff sim
 signoff/crossings/crossings.toml noise --corner fast_hot_low``, and slow_hot_bcs); it is not part
 of ``make crossings``.
@@ -84,7 +86,7 @@ of ``make crossings``.
      - fast_hot_high
      - slow_hot_bcs
      - fast_cold_wcs
-   * - function errors (of 8)
+   * - function errors (of 14)
      - 0
      - 0
      - 0
@@ -92,9 +94,9 @@ of ``make crossings``.
      - 0
    * - noise_mv at 125 C (at most 0.8)
      - not run
-     - 0.385
+     - 0.388
      - not run
-     - 0.381
+     - 0.389
      - not run
 
 Phase generator
@@ -165,37 +167,37 @@ Sampler
      - slow_hot_bcs
      - fast_cold_wcs
    * - overload residue, uV (at most 50)
-     - 33.1
-     - 0.22
+     - 38.5
+     - 0.24
      - 0.02
-     - 3.10
+     - 3.26
      - 0.02
    * - S2 charge step, mV (at most 20)
-     - -22.1
-     - -37.7
-     - -47.6
-     - -30.9
-     - -33.1
+     - -21.9
+     - -37.3
+     - -47.3
+     - -30.7
+     - -33.0
    * - held common mode, mV
-     - 7.2
-     - -54.8
-     - -39.0
      - 12.3
-     - 27.1
+     - -51.1
+     - -35.7
+     - 17.5
+     - 31.6
    * - alpha
-     - 0.818
-     - 0.774
-     - 0.778
-     - 0.785
-     - 0.801
+     - 0.815
+     - 0.768
+     - 0.772
+     - 0.782
+     - 0.798
 
 - The residue row (overload_residue) is met everywhere, and slow_cold stays the worst case.
 - The S2 charge step misses the plan's 20 mV at every crossing, as it does at the sign-off corners
-  (38 mV at fast_cold). The largest step is 47.6 mV at fast_hot_high. The phi2 dummies take the
+  (38 mV at fast_cold). The largest step is 47.3 mV at fast_hot_high. The phi2 dummies take the
   charge back before the latch clock, and no row moves with it.
-- At 125 C on fast transistors the held common mode ends 39 to 55 mV below its reset level,
+- At 125 C on fast transistors the held common mode ends 36 to 51 mV below its reset level,
   where the four sign-off corners stay 7 to 34 mV above it. Leakage of the off switches at
-  125 C pulls the floating plates down during the 25 ns hold. The preamp then runs 55 mV below
+  125 C pulls the floating plates down during the 25 ns hold. The preamp then runs 51 mV below
   vcm, with its tail deeper in triode than the preamp bench shows.
 
 Preamplifier
@@ -215,23 +217,23 @@ unit on a 20 um rppd, each fed 10 uA), so vcm below is that replica's.
      - slow_hot_bcs
      - fast_cold_wcs
    * - gain (at least 5)
-     - 7.08
-     - 4.32
-     - 4.57
-     - 4.07
-     - 7.94
+     - 7.20
+     - 4.46
+     - 4.73
+     - 4.13
+     - 8.06
    * - output common mode, V (at least 0.70)
-     - 0.775
-     - 0.782
-     - 1.018
-     - 0.803
-     - 0.991
+     - 0.764
+     - 0.764
+     - 0.999
+     - 0.796
+     - 0.982
    * - settling to 5%, ns (before latch_clk)
-     - 1.60
-     - 1.44
-     - 1.48
-     - 1.41
-     - 1.70
+     - 1.59
+     - 1.43
+     - 1.47
+     - 1.40
+     - 1.69
    * - vcm, V (at most 0.50)
      - 0.493
      - 0.270
@@ -239,30 +241,30 @@ unit on a 20 um rppd, each fed 10 uA), so vcm below is that replica's.
      - 0.361
      - 0.402
    * - tail current, uA (60)
-     - 50.7
-     - 58.8
-     - 59.5
-     - 54.5
-     - 54.6
+     - 52.4
+     - 62.3
+     - 63.1
+     - 56.0
+     - 56.1
    * - tail above Vdsat, mV (at least 50)
-     - 30.9
-     - -39.1
-     - -32.6
-     - -38.0
-     - 35.6
+     - 29.3
+     - -43.8
+     - -37.3
+     - -40.2
+     - 34.3
    * - input noise, uV
-     - 123
-     - 225
-     - 216
-     - 237
-     - 113
+     - 122
+     - 221
+     - 212
+     - 235
+     - 112
 
-- The gain misses 5 at the three hot crossings. The lowest, 4.07 at slow_hot_bcs, is below the
+- The gain misses 5 at the three hot crossings. The lowest, 4.13 at slow_hot_bcs, is below the
   4.7 of slow_hot, because bcs resistors shorten the loads by 10%. The pair is in weak inversion,
   so its gm per current falls as the temperature rises.
-- The tail headroom misses 50 mV at every crossing, as at the sign-off corners. It is 39 mV below
-  Vdsat at fast_hot_low and slow_hot_bcs, where the low vcm leaves the tail in triode. The tail
-  still carries 55 to 59 uA.
+- The tail headroom misses 50 mV at every crossing, as at the sign-off corners. It is 40 to 44 mV
+  below Vdsat at fast_hot_low and slow_hot_bcs, where the low vcm leaves the tail in triode. The
+  tail still carries 52 to 63 uA.
 - Settling ends before latch_clk at every crossing (compare the phase generator's latch_clk
   delay), so the latch sees the held difference.
 
@@ -323,11 +325,11 @@ every crossing, and its structure is the preamp bench's replica, whose vcm stays
 Open items
 ----------
 
-- Preamp gain below 5 at fast_hot_low (4.32), fast_hot_high (4.57) and slow_hot_bcs (4.07),
+- Preamp gain below 5 at fast_hot_low (4.46), fast_hot_high (4.73) and slow_hot_bcs (4.13),
   schematic, preamp bench. The rows that rest on the gain are met there (function, noise).
 - Tail headroom below 50 mV at every crossing, as at the sign-off corners.
 - S2 charge step above 20 mV at every crossing, as at the sign-off corners.
-- Held common mode 39 to 55 mV below reset at 125 C on fast transistors.
+- Held common mode 36 to 51 mV below reset at 125 C on fast transistors.
 - bias_gen's current is not measured at the crossings, because no bench prints it.
 
 No circuit was changed for the crossings. The noise bench was run at two crossings only, and the

@@ -135,8 +135,25 @@ Tail fingers wider than the bias unit's
    keeps the extracted netlist at 12 tail devices instead of 48. No wrong decision at any corner
    since (function bench, extracted core).
 
+Slower latch after extraction
+   The delay at slow_hot grew from 1.30 ns on the schematic to 2.14 ns on the extracted core (delay
+   bench, first sign-off run of the drawn core), and alpha fell from 0.73 to 0.77 to 0.67 at
+   fast_cold and 125 C (noise bench). Cause: outp, outn and the StrongARM's inner nodes carry 20 to
+   35 fF of wiring and shields, and tp and tn about 30 fF, against the 5 fF estimates of the
+   schematic. No fix: the delay keeps 0.86 ns of margin to its 3 ns, and the offset sigma stayed
+   at 2.18 to 2.49 mV.
+
 Benches and measurement code
 ----------------------------
+
+Overload residue read inside the phi1a edge
+   The first whole-circuit overload deck read the top-plate difference at the 50% point of the phi1a
+   fall and gave 80.5 uV at fast_cold and 59.7 uV at typical (overload bench, extracted core),
+   over the 50 uV of the own row. Two and five nanoseconds before the edge the difference was
+   0.04 uV, at the edge's 90% point 14 uV and at its 10% point 59 uV. Cause: what the deck read
+   was S2's own charge as it opens, which is a small systematic offset and no residue. Fix: the
+   deck reads the difference 0.2 ns before the edge reaches 90% of vdd, 0.06 to 1.7 uV over the
+   corners.
 
 Test-bus threshold from a settled start
    The channel threshold found from a settled operating point (one cycle a step) was 0.45 mV

@@ -195,8 +195,9 @@ Review of the plan for the drawn core
        configuration no longer supplies, so overload_residue could not run.
      - blocks the landing
      - The residue is measured in a whole-circuit deck (benches/overload.sp) from xdut.xcore.tp and
-       tn on the extracted core, at the second phi1a fall after a -300 mV hold. The block benches run
-       in the crossings configuration, which lists the schematic blocks, and say so.
+       tn on the extracted core, just before the second phi1a fall after a -300 mV hold, with the
+       clock's high time cut so that phi1 lasts its guaranteed 20 ns. The block benches run in the
+       crossings configuration, which lists the schematic blocks, and say so.
      - overload_residue at every corner
    * - D3
      - Magic extracts one device a finger, so a search and CI grow with the number of fingers.

@@ -152,8 +152,11 @@ Overload residue read inside the phi1a edge
    over the 50 uV of the own row. Two and five nanoseconds before the edge the difference was
    0.04 uV, at the edge's 90% point 14 uV and at its 10% point 59 uV. Cause: what the deck read
    was S2's own charge as it opens, which is a small systematic offset and no residue. Fix: the
-   deck reads the difference 0.2 ns before the edge reaches 90% of vdd, 0.06 to 1.7 uV over the
-   corners.
+   deck reads the difference 0.2 ns before the edge reaches 90% of vdd. It also holds the clock
+   low for 29.5 ns, so that phi1 lasts the 20 ns that the phase generator guarantees (19.9 to 20.2
+   ns measured) rather than the 24.6 ns of a clock at half duty, which read only 0.06 to 1.7 uV.
+   With the shortest phi1 the residue is 0.07 to 13.0 uV, worst at slow_cold (overload bench,
+   extracted core).
 
 Test-bus threshold from a settled start
    The channel threshold found from a settled operating point (one cycle a step) was 0.45 mV

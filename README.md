@@ -168,7 +168,8 @@ of leaving a plate or latch unsettled.
 
 The overload residue is read on the whole circuit (benches/overload.sp): the top-plate difference
 0.2 ns before the second phi1a fall after a -300 mV hold at 0.5 V common mode, referred to the input
-by the alpha of the held overload.
+by the alpha of the held overload. The deck holds the clock low for 29.5 ns, so phi1 lasts the
+20 ns that the phase generator guarantees.
 
 No block has feedback and none is self-biased: the bias comes from the 10 uA bench current, the
 preamplifier and the latches are open loop. So no stability or start-up row applies.

@@ -116,7 +116,7 @@ Second reading of the plan
        to 50 uV by the project's own row overload_residue. With S1 at 10 um it read 51 uV at
        slow_cold and 0.5 V, so S1 was widened to 14 um (33 uV, sampler block bench, schematic). Every
        measured delay cycle follows a 300 mV cycle of the other sign.
-     - overload_residue (sampler block bench, every corner); delay; function
+     - overload_residue (overload bench on the whole circuit, every corner); delay; function
 
 Review of the first circuit
 ---------------------------

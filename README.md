@@ -45,33 +45,36 @@ named, in the run recorded under Run time. The Python model is not built yet.
 |---|---|---|---|---|
 | function_typical | 0 wrong decisions | 0 of 29 | function_long, typical | met |
 | function_corners | 0 wrong decisions | 0 of 14 at each corner | function, all four corners | met |
-| offset_sigma | at most 5 mV | @OFFSET@ | offset, 30 samples a corner | met |
-| offset_sigma_stretch | 3 mV | @OFFSETW@ | offset | met (stretch) |
-| delay | at most 3 ns | @DELAY@ | delay, slow_hot | met |
-| hysteresis (printed) | none | @HYST@ | delay | printed |
-| cm_shift | at most 1.5 mV | @CM@ | cm_shift | met |
-| supply_shift | at most 2 mV | @SUPPLY@ | supply | met |
-| testbus_agreement | at most 0.5 mV | @TESTBUS@ | testbus | met |
-| noise | at most 0.8 mV | @NOISE@ | noise, at 125 C | met |
-| power | at most 200 uW | @POWER@ | power, typical | met |
-| overload_residue (own row) | at most 50 uV | @OVERLOAD@ | overload | met |
+| offset_sigma | at most 5 mV | 2.49 mV (2.18 to 2.49) | offset, fast_cold, 30 samples | met |
+| offset_sigma_stretch | 3 mV | 2.49 mV | offset, fast_cold, 30 samples | met (stretch) |
+| delay | at most 3 ns | 2.14 ns (1.70 at slow_cold) | delay, slow_hot | met |
+| hysteresis (printed) | none | 0.061 mV | delay, slow_hot | printed |
+| cm_shift | at most 1.5 mV | 0.134 mV | cm_shift, fast_cold sample 5 | met |
+| supply_shift | at most 2 mV | 0.134 mV | supply, slow_hot sample 1 | met |
+| testbus_agreement | at most 0.5 mV | 0.293 mV | testbus, fast_cold sample 5 | met |
+| noise | at most 0.8 mV | 0.322 mV (0.197 sampled, 0.207 hold, 0.149 latch) | noise, fast_cold at 125 C | met |
+| power | at most 200 uW | 143 uW | power, typical | met |
+| overload_residue (own row) | at most 50 uV | 13.0 uV | overload, slow_cold | met |
 | core_function (core configuration) | 0 wrong decisions | 0 of 14 at each corner | function with the extracted core, `signoff run signoff/core.toml` | met |
 | model_agreement | at most 0.5 mV | not measured | | open: the model is not built yet |
 | logic_bench, logic_setup_slack, logic_hold_slack, logic_route | | not measured | | open: cmp_ctrl is not built yet |
 
-The held output of the SR latch moves at most @EXCURSION@ of vdd while the losing StrongARM output
+The held output of the SR latch moves at most 2.62% of vdd while the losing StrongARM output
 dips (function, every corner), against the 10% that the function benches allow. signoff's own
-table labels these rows "on the schematic", because the blocks around the core are schematics.
+table labels these rows "on the schematic", although its notes for the run list only the blocks
+around the core as simulated from SPICE.
 
-Extraction moved these figures against the schematic (same benches, previous sign-off run):
+Extraction moved these figures against the schematic. The schematic column comes from the last
+schematic runs of the same benches: the previous sign-off run, and for the delay and the noise the
+runs after the SR latch and noise bench repairs.
 
 | Figure | Schematic | Extracted core |
 |---|---|---|
-| alpha (noise bench, AC, fast_cold at 125 C) | 0.73 to 0.77 | @ALPHA@ |
-| offset sigma | 2.24 to 2.34 mV | @OFFSETRANGE@ |
-| delay at slow_hot | 1.30 ns | @DELAY@ |
-| testbus_agreement | 0.34 mV | @TESTBUS@ |
-| noise at fast_cold, 125 C | 0.403 mV | @NOISE@ |
+| alpha (noise bench, AC, at 125 C) | 0.73 to 0.77 | 0.67 to 0.71 |
+| offset sigma | 2.24 to 2.34 mV | 2.18 to 2.49 mV |
+| delay at slow_hot | 1.30 ns | 2.14 ns |
+| testbus_agreement | 0.34 mV | 0.293 mV |
+| noise at fast_cold, 125 C | 0.403 mV | 0.322 mV |
 
 The delay grew because outp, outn and the StrongARM's inner nodes carry 20 to 35 fF more of wiring
 than the schematic's estimate. The offset without mismatch is -0.25 mV at typical (offset bench,
@@ -85,7 +88,7 @@ outside CI and recorded in doc/crossings.rst.
 
 ![Layout of comparator_core](doc/layout.png)
 
-layout/comparator_core.py draws comparator_core, about 150 by 110 um. The transistors stand in rows
+layout/comparator_core.py draws comparator_core, 150 by 129 um. The transistors stand in rows
 on the left (sampler switches, preamp tail, the preamp pair in two rows, loads, StrongARM NMOS and
 PMOS), and the capacitor array on the right.
 
@@ -212,4 +215,14 @@ One threshold search takes 25.8 s at typical on one core of this machine on the 
 (15 transients, offset bench, 50 ps print step, other work on the machine), against 16.4 s on the
 schematic. A 100 ps print step cut a search by about 20% and left the thresholds of three samples
 and one test-bus difference unchanged to the microvolt, so the searches use it (the supply bench
-keeps 50 ps for its 100 ps edges). @CITIME@
+keeps 50 ps for its 100 ps edges). The whole run did not get shorter with it, though: the spec group
+of `signoff run signoff/comparator.toml` took 1,850 s with 50 ps and 1,901 s with 100 ps, each on
+this machine's 8 cores. A 3 ns stop after latch_clk instead of 5 ns left a slow_hot search with no
+decision near the threshold, so the stop stays at 5 ns.
+
+The whole CI run (`.ci/run` in a fresh clone with ../shared beside it and an empty HOME: installs,
+tests of the measurement code, layout and rule check, then `signoff run` on both configurations)
+took 2,127 s, about 35 minutes, on this machine's 8 cores, and ended in `SIGNOFF OPEN` for the
+comparator (every failed item on the pending list) and `SIGNOFF PASS` for the core. That is over
+the 30 minutes that CI aims at. A machine with 2 cores would take about four times as long, which
+is past CI's 120 minutes, so the searches need a cheaper window before the model bench adds its own.

@@ -218,7 +218,10 @@ and one test-bus difference unchanged to the microvolt, so the searches use it (
 keeps 50 ps for its 100 ps edges). The whole run did not get shorter with it, though: the spec group
 of `signoff run signoff/comparator.toml` took 1,850 s with 50 ps and 1,901 s with 100 ps, each on
 this machine's 8 cores. A 3 ns stop after latch_clk instead of 5 ns left a slow_hot search with no
-decision near the threshold, so the stop stays at 5 ns.
+decision near the threshold, so the stop stays at 5 ns. Saving only q, qb, vdd and latch_clk made
+a search no faster (27.6 and 31.3 s with every node saved, 32.0 and 41.3 s with four, run one after
+the other on this machine). Each of the 15 transients of a search spends about 0.7 s on its
+operating point and 1.1 to 1.7 s on the 9.4 ns that follow.
 
 The whole CI run (`.ci/run` in a fresh clone with ../shared beside it and an empty HOME: installs,
 tests of the measurement code, layout and rule check, then `signoff run` on both configurations)

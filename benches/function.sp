@@ -13,15 +13,5 @@ compose seq_bus values 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 compose seq_idle values 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 .endc
 .include benches/sequence.inc
-.control
-if excursion_pct < 0
-  echo "function: no judged cycle kept its level, so no held output was judged"
-  let sequence_ok = 0
-end
-if sequence_ok = 1
-  echo "errors = $&errors"
-  echo "decisions = $&decisions"
-  echo "excursion_pct = $&excursion_pct"
-end
-.endc
+.include benches/function_report.inc
 .end

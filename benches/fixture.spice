@@ -28,10 +28,6 @@ rtbn tbn_source tbn 2k
 ctbp tbp 0 2p
 ctbn tbn 0 2p
 
-* STATIC SELECTS
-vsel_chan sel_chan 0 pwl(0 {vdd})
-vsel_bus sel_bus 0 pwl(0 0)
-
 * DEVICE UNDER TEST
 xdut vdd_ip 0 inp inn tbp tbn clk ibias sel_chan sel_bus q qb comparator
 

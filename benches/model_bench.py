@@ -42,6 +42,7 @@ def deck_text(header, netlist, searches):
         f".include {header}",
         f".include {netlist}",
         ".include benches/fixture.spice",
+        ".include benches/selects.spice",
         ".include circuits/comparator.spice",
     ]
     deck += control(["set model_tag = point", *vector("model_cm", COMMON_MODES_V),

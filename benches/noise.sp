@@ -1,5 +1,6 @@
 noise: input-referred noise, sampled top-plate noise plus the hold configuration and the latch
 .include benches/fixture.spice
+.include benches/selects.spice
 .include circuits/comparator_core.spice
 .include circuits/comparator.spice
 

@@ -1,5 +1,6 @@
 overload: top-plate residue of a 300 mV overload after the shortest phi1, on the whole circuit
 .include benches/fixture.spice
+.include benches/selects.spice
 .include circuits/comparator_core.spice
 .include circuits/comparator.spice
 .control

@@ -1,5 +1,6 @@
 power: supply power at 20 MS/s with the decision toggling every cycle
 .include benches/fixture.spice
+.include benches/selects.spice
 .include circuits/comparator_core.spice
 .include circuits/comparator.spice
 .control

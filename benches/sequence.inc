@@ -1,6 +1,7 @@
 * DECISION SEQUENCE
 * Caller sets vectors seq_cm and seq_vd (V, one entry a decision), seq_bus (1 through the test bus)
-* and seq_idle (1 for a change-over period with both selects low, not judged). Cycle k decides at
+* and seq_idle (1 for a change-over period with both selects low, not judged), and seq_controlled
+* (1 when cmp_ctrl drives the selects from test_en and rst_n, 0 for the static select sources). Cycle k decides at
 * the clk fall at 1 ns + k * 50 ns, and its input is applied 10 ns after the previous fall, during
 * the hold phase. Leaves errors, decisions, excursion_pct and sequence_ok (0 when the run, a
 * strobe or an output measure failed). excursion_pct is the largest departure, in % of vdd, of an
@@ -30,6 +31,8 @@ set wave_bp = ( )
 set wave_bn = ( )
 set wave_sc = ( )
 set wave_sb = ( )
+set wave_test = ( )
+set wave_reset = ( )
 let seq_k = 0
 while seq_k < seq_count
   if seq_k = 0
@@ -43,6 +46,18 @@ while seq_k < seq_count
   let seq_n = seq_cm[seq_k] - seq_vd[seq_k] / 2
   let seq_chan = seq_supply_nominal * (1 - seq_bus[seq_k]) * (1 - seq_idle[seq_k])
   let seq_buson = seq_supply_nominal * seq_bus[seq_k] * (1 - seq_idle[seq_k])
+
+  * cmp_ctrl selects a path four cycles after test_en moves (two synchroniser stages, one
+  * period with both selects low), and the first select three cycles after rst_n rises
+  let seq_ahead = seq_k + 3
+  if seq_ahead > seq_count - 1
+    let seq_ahead = seq_count - 1
+  end
+  let seq_test = seq_supply_nominal * seq_bus[seq_ahead]
+  let seq_reset = 0
+  if seq_k > 0
+    let seq_reset = seq_supply_nominal
+  end
   if seq_bus[seq_k] = 1
     let seq_chp = 0.35
     let seq_chn = 0.35
@@ -61,6 +76,8 @@ while seq_k < seq_count
     set wave_bn = ( $wave_bn $&seq_t0 $&seq_last_bn )
     set wave_sc = ( $wave_sc $&seq_t0 $&seq_last_sc )
     set wave_sb = ( $wave_sb $&seq_t0 $&seq_last_sb )
+    set wave_test = ( $wave_test $&seq_t0 $&seq_last_test )
+    set wave_reset = ( $wave_reset $&seq_t0 $&seq_last_reset )
   end
   set wave_p = ( $wave_p $&seq_t1 $&seq_chp )
   set wave_n = ( $wave_n $&seq_t1 $&seq_chn )
@@ -68,20 +85,29 @@ while seq_k < seq_count
   set wave_bn = ( $wave_bn $&seq_t1 $&seq_bn )
   set wave_sc = ( $wave_sc $&seq_t1 $&seq_chan )
   set wave_sb = ( $wave_sb $&seq_t1 $&seq_buson )
+  set wave_test = ( $wave_test $&seq_t1 $&seq_test )
+  set wave_reset = ( $wave_reset $&seq_t1 $&seq_reset )
   let seq_last_p = seq_chp
   let seq_last_n = seq_chn
   let seq_last_bp = seq_bp
   let seq_last_bn = seq_bn
   let seq_last_sc = seq_chan
   let seq_last_sb = seq_buson
+  let seq_last_test = seq_test
+  let seq_last_reset = seq_reset
   let seq_k = seq_k + 1
 end
 alter vinp pwl = [ $wave_p ]
 alter vinn pwl = [ $wave_n ]
 alter vtbp pwl = [ $wave_bp ]
 alter vtbn pwl = [ $wave_bn ]
-alter vsel_chan pwl = [ $wave_sc ]
-alter vsel_bus pwl = [ $wave_sb ]
+if seq_controlled = 1
+  alter vtest_en pwl = [ $wave_test ]
+  alter vreset pwl = [ $wave_reset ]
+else
+  alter vsel_chan pwl = [ $wave_sc ]
+  alter vsel_bus pwl = [ $wave_sb ]
+end
 
 tran 50p $&seq_stop
 let sequence_ok = const.sequence_ok
@@ -108,8 +134,57 @@ let seq_edge_time = time[1, seq_points - 1]
 let errors = 0
 let decisions = 0
 let excursion_pct = -1
+let control_errors = 0
 let seq_k = 0
 while seq_k < seq_count
+  if seq_controlled = 1
+    let seq_wrong_control = 0
+
+    * selects in the middle of the cycle's tracking phase
+    let seq_track = 1e-9 + 50e-9 * seq_k - 13e-9
+    if seq_k = 0
+      let seq_track = 0.5e-9
+    end
+    let seq_sel_chan = -1
+    let seq_sel_bus = -1
+    meas tran seq_sel_chan find v(sel_chan) at=$&seq_track
+    meas tran seq_sel_bus find v(sel_bus) at=$&seq_track
+    let seq_want_chan = (1 - seq_bus[seq_k]) * (1 - seq_idle[seq_k])
+    let seq_want_bus = seq_bus[seq_k] * (1 - seq_idle[seq_k])
+    if abs(seq_sel_chan / seq_supply_nominal - seq_want_chan) > 0.1
+      let seq_wrong_control = 1
+    end
+    if abs(seq_sel_bus / seq_supply_nominal - seq_want_bus) > 0.1
+      let seq_wrong_control = 1
+    end
+
+    * trip and valid 5 ns after the rising clk edge that registers this decision
+    let seq_register = 31e-9 + 50e-9 * seq_k
+    let seq_trip = -1
+    let seq_valid = -1
+    meas tran seq_trip find v(trip) at=$&seq_register
+    meas tran seq_valid find v(valid) at=$&seq_register
+    let seq_want_valid = 0
+    if seq_k > 0
+      let seq_want_valid = (1 - seq_idle[seq_k]) * (1 - seq_idle[seq_k - 1])
+    end
+    if abs(seq_valid / seq_supply_nominal - seq_want_valid) > 0.1
+      let seq_wrong_control = 1
+    end
+    if seq_want_valid = 1
+      let seq_want_trip = 0
+      if seq_vd[seq_k] > 0
+        let seq_want_trip = 1
+      end
+      if abs(seq_trip / seq_supply_nominal - seq_want_trip) > 0.1
+        let seq_wrong_control = 1
+      end
+    end
+    if seq_wrong_control = 1
+      let control_errors = control_errors + 1
+      echo "sequence: cycle $&seq_k control selects $&seq_sel_chan and $&seq_sel_bus V, trip $&seq_trip V, valid $&seq_valid V"
+    end
+  end
   if seq_idle[seq_k] = 0
     let seq_strobe = 1e-9 + 50e-9 * seq_k + 20e-9
     let seq_q = -1
@@ -199,4 +274,7 @@ while seq_k < seq_count
   end
   let seq_k = seq_k + 1
 end
+
+* a wrong select, trip or valid of the control logic counts as a wrong decision
+let errors = errors + control_errors
 .endc

@@ -58,3 +58,26 @@ build/crossings/%.log:
 picture: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz \
 		-rd layers=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -r layout/picture.py
+
+# MODEL RECORDS
+# Outside CI. MODEL_FIGURES is the model bench's JSON; the default is the typed example in tests/cases.
+MODEL_FIGURES ?= tests/cases/model_figures.json
+RECORD_VENV := build/venv
+RECORD_PYTHON := $(RECORD_VENV)/bin/python
+
+.PHONY: scurve histogram supply_sweep
+
+scurve: $(RECORD_VENV)/matplotlib
+	$(RECORD_PYTHON) -m model.records scurve --figures $(MODEL_FIGURES) --out doc/scurve.png
+
+histogram: $(RECORD_VENV)/matplotlib
+	$(RECORD_PYTHON) -m model.records histogram --figures $(MODEL_FIGURES) --out doc/offset_histogram.png
+
+supply_sweep: $(RECORD_VENV)/matplotlib
+	$(RECORD_PYTHON) -m model.records supply_sweep --figures $(MODEL_FIGURES) --out doc/supply_phase.png
+
+# Plotting stays out of the model and of CI, so matplotlib lives in its own environment
+$(RECORD_VENV)/matplotlib:
+	$(PYTHON) -m venv $(RECORD_VENV)
+	$(RECORD_PYTHON) -m pip install -q matplotlib
+	touch $@

@@ -9,5 +9,8 @@ if sequence_ok = 1
   echo "errors = $&errors"
   echo "decisions = $&decisions"
   echo "excursion_pct = $&excursion_pct"
+  if seq_controlled = 1
+    echo "control_errors = $&control_errors"
+  end
 end
 .endc

@@ -1,7 +1,8 @@
 * BLOCK FIGURES
 * Caller sets vectors model_cm (V) and model_vd (V). One cycle per pair, decided at the first clk
 * fall. Prints one "record" line per pair with the top-plate and preamp output differences
-* at the latch_clk rise, or clears model_ok.
+* at the latch_clk rise and the times of the latch_clk rise, phi1a fall and clk fall, or clears
+* model_ok.
 .control
 let model_ok = 1
 let model_supply = v(vdd_clean)[0]
@@ -28,7 +29,11 @@ while model_cm_index < length(model_cm)
     let model_end = time[length(time) - 1]
     let model_half = v(vdd)[0] / 2
     let model_latch = -1
+    let model_phi1a = -1
+    let model_clock = -1
     meas tran model_latch when v(xdut.latch_clk)=$&model_half rise=1
+    meas tran model_phi1a when v(xdut.phi1a)=$&model_half fall=1
+    meas tran model_clock when v(clk)=$&model_half fall=1
     let model_top_difference = v(xdut.xcore.tp) - v(xdut.xcore.tn)
     let model_pre_difference = v(xdut.xcore.pre_p) - v(xdut.xcore.pre_n)
     let model_top = 99
@@ -43,14 +48,16 @@ while model_cm_index < length(model_cm)
     set model_latch_value = "$&model_latch"
     set model_top_value = "$&model_top"
     set model_pre_value = "$&model_pre"
+    set model_phi1a_value = "$&model_phi1a"
+    set model_clock_value = "$&model_clock"
     destroy all
 
     if $model_end_value < 6.999e-9
       echo "model: transient stopped at $model_end_value s"
       let model_ok = 0
     end
-    if $model_latch_value < 0
-      echo "model: latch_clk did not rise"
+    if $model_latch_value < 0 | $model_phi1a_value < 0 | $model_clock_value < 0
+      echo "model: clk, phi1a or latch_clk did not switch"
       let model_ok = 0
     end
     if abs($model_top_value) > 1 | abs($model_pre_value) > 1
@@ -58,7 +65,7 @@ while model_cm_index < length(model_cm)
       let model_ok = 0
     end
     if model_ok = 1
-      echo "record $model_tag cm $&model_this_cm vd $&model_this_vd top $model_top_value pre $model_pre_value latch $model_latch_value"
+      echo "record $model_tag cm $&model_this_cm vd $&model_this_vd top $model_top_value pre $model_pre_value latch $model_latch_value phi1a $model_phi1a_value clock $model_clock_value"
     end
     let model_vd_index = model_vd_index + 1
   end

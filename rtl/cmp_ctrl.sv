@@ -26,16 +26,14 @@ module cmp_ctrl (
     end
 
     // TEST PIN SYNCHRONISER
+    // Not reset, so it samples the pin while reset is asserted and the path that the pin asks for
+    // is the first one selected after release. Two edges pass between release and the first select,
+    // so it holds a sampled pin by then even from an unknown power-up state.
     logic test_meta, test_sync;
 
-    always_ff @(posedge clk or negedge reset_sync_n) begin
-        if (!reset_sync_n) begin
-            test_meta <= 1'b0;
-            test_sync <= 1'b0;
-        end else begin
-            test_meta <= test_en;
-            test_sync <= test_meta;
-        end
+    always_ff @(posedge clk) begin
+        test_meta <= test_en;
+        test_sync <= test_meta;
     end
 
     // PATH SELECTS

@@ -19,6 +19,12 @@ test: unit layout rules signoff
 unit:
 	$(PYTHON) -m pytest -q -n $(JOBS) tests
 
+.PHONY: logic
+
+# Control logic bench and reset test in Icarus
+logic:
+	$(PYTHON) benches/logic.py
+
 # The drawn core, and its LVS schematic with the three blocks in one file
 layout:
 	mkdir -p build/gds build/lvs

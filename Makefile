@@ -58,3 +58,13 @@ build/crossings/%.log:
 picture: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz \
 		-rd layers=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -r layout/picture.py
+
+.PHONY: flow netlist
+
+# cmp_ctrl through the kit's flow in build/flow, timed at the slow and fast corners
+flow:
+	$(PYTHON) benches/flow.py
+
+# cmp_ctrl on the kit's cells for ngspice, build/logic/cmp_ctrl.spice
+netlist:
+	$(PYTHON) flow/netlist.py

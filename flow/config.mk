@@ -1,0 +1,34 @@
+export DESIGN_NAME = cmp_ctrl
+export PLATFORM = ihp-sg13g2
+
+FLOW_SOURCES := $(abspath $(dir $(DESIGN_CONFIG)))
+export VERILOG_FILES = $(FLOW_SOURCES)/../rtl/cmp_ctrl.sv
+export SDC_FILE = $(FLOW_SOURCES)/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# CORNERS
+KIT_LIBERTY = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(KIT_LIBERTY)/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(KIT_LIBERTY)/sg13g2_stdcell_fast_1p32V_m40C.lib
+
+# FLOORPLAN AND PLACEMENT
+# The core is far larger than the cells need, because the kit's power grid wants 54 um for its
+# TopMetal1 straps and a smaller core stops the flow at PDN-0185.
+export DIE_AREA = 0 0 100 100
+export CORE_AREA = 20 20 80 80
+export PLACE_DENSITY = 0.6
+
+# CLOCK TREE AND REPAIR
+# Liberty's fanout limit of 8 binds the clock tree's leaves as well.
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+export HOLD_SLACK_MARGIN = 0.1
+
+# ROUTING
+export MAKE_TRACKS = $(FLOW_SOURCES)/tracks.tcl
+export FASTROUTE_TCL = $(FLOW_SOURCES)/fastroute.tcl
+
+# FILL
+# The platform's default fill list holds decap cells, which are left out here.
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -87,3 +87,13 @@ $(RECORD_VENV)/matplotlib:
 	$(PYTHON) -m venv $(RECORD_VENV)
 	$(RECORD_PYTHON) -m pip install -q matplotlib
 	touch $@
+
+.PHONY: flow netlist
+
+# cmp_ctrl through the kit's flow in build/flow, timed at the slow and fast corners
+flow:
+	$(PYTHON) benches/flow.py
+
+# cmp_ctrl on the kit's cells for ngspice, build/logic/cmp_ctrl.spice
+netlist:
+	$(PYTHON) flow/netlist.py

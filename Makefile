@@ -11,19 +11,25 @@ CROSSING_CORNERS := slow_cold fast_hot_low fast_hot_high slow_hot_bcs fast_cold_
 CROSSING_BENCHES := block_phase_gen block_sampler block_preamp block_strongarm function
 CROSSING_LOGS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner).$(bench).log))
 
-.PHONY: test unit layout rules signoff demo crossings picture
+.PHONY: test unit layout netlist rules signoff logic flow demo crossings picture
 
 test: unit layout rules signoff
 
-# Measurement code against stand-ins with known answers
-unit:
+# Measurement code against stand-ins with known answers; function_long's stand-in run needs cmp_ctrl
+unit: netlist
 	$(PYTHON) -m pytest -q -n $(JOBS) tests
 
-.PHONY: logic
+# cmp_ctrl on the kit's cells for ngspice, build/logic/cmp_ctrl.spice
+netlist:
+	$(PYTHON) flow/netlist.py
 
 # Control logic bench and reset test in Icarus
 logic:
 	$(PYTHON) benches/logic.py
+
+# cmp_ctrl through the kit's flow in build/flow, timed at the slow and fast corners
+flow:
+	$(PYTHON) benches/flow.py
 
 # The drawn core, and its LVS schematic with the three blocks in one file
 layout:
@@ -36,13 +42,13 @@ rules: layout
 	$(PYTHON) layout/rules.py build/gds/comparator_core.gds
 
 # Every configuration, whole; only a last line of SIGNOFF PASS is signed off
-signoff: layout
+signoff: layout netlist
 	@for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 
-demo: layout
+demo: layout netlist
 	$(SIGNOFF) sim signoff/comparator.toml function_long --corner typical
 	@grep -E '^(decision|sequence):' $(DEMO_LOG)
 
@@ -66,20 +72,31 @@ picture: layout
 		-rd layers=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -r layout/picture.py
 
 # MODEL RECORDS
-# Outside CI. MODEL_FIGURES is the model bench's JSON; the default is the typed example in tests/cases.
-MODEL_FIGURES ?= tests/cases/model_figures.json
+# Outside CI. The figures come from mismatch sample 1 of the model bench at typical, with its supply
+# runs, and from the noise bench at typical and 125 C. MODEL_FIGURES can name another JSON.
+RECORD_DIR := build/records
+MODEL_FIGURES ?= $(RECORD_DIR)/model_figures.json
 RECORD_VENV := build/venv
 RECORD_PYTHON := $(RECORD_VENV)/bin/python
 
-.PHONY: scurve histogram supply_sweep
+.PHONY: records scurve histogram supply_sweep
 
-scurve: $(RECORD_VENV)/matplotlib
+records: scurve histogram supply_sweep
+
+$(RECORD_DIR)/model_figures.json: | layout netlist
+	MODEL_RECORD=1 $(SIGNOFF) sim signoff/comparator.toml model --corner typical --samples 2 --out $(RECORD_DIR)/model
+	$(SIGNOFF) sim signoff/comparator.toml noise --corner typical --at temp=125 --out $(RECORD_DIR)/noise
+	$(PYTHON) -m model.records figures --temp 125 --out $@ \
+		--model $(RECORD_DIR)/model/spec/model/typical_sample_1/model_figures.json \
+		--noise-log $(RECORD_DIR)/noise/spec/noise/typical_temp_125.0/run.log
+
+scurve: $(RECORD_VENV)/matplotlib $(MODEL_FIGURES)
 	$(RECORD_PYTHON) -m model.records scurve --figures $(MODEL_FIGURES) --out doc/scurve.png
 
-histogram: $(RECORD_VENV)/matplotlib
+histogram: $(RECORD_VENV)/matplotlib $(MODEL_FIGURES)
 	$(RECORD_PYTHON) -m model.records histogram --figures $(MODEL_FIGURES) --out doc/offset_histogram.png
 
-supply_sweep: $(RECORD_VENV)/matplotlib
+supply_sweep: $(RECORD_VENV)/matplotlib $(MODEL_FIGURES)
 	$(RECORD_PYTHON) -m model.records supply_sweep --figures $(MODEL_FIGURES) --out doc/supply_phase.png
 
 # Plotting stays out of the model and of CI, so matplotlib lives in its own environment
@@ -87,13 +104,3 @@ $(RECORD_VENV)/matplotlib:
 	$(PYTHON) -m venv $(RECORD_VENV)
 	$(RECORD_PYTHON) -m pip install -q matplotlib
 	touch $@
-
-.PHONY: flow netlist
-
-# cmp_ctrl through the kit's flow in build/flow, timed at the slow and fast corners
-flow:
-	$(PYTHON) benches/flow.py
-
-# cmp_ctrl on the kit's cells for ngspice, build/logic/cmp_ctrl.spice
-netlist:
-	$(PYTHON) flow/netlist.py

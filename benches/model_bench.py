@@ -205,9 +205,8 @@ def main():
     if not header or not netlist:
         sys.exit("model: SIGNOFF_HEADER and SIGNOFF_NETLIST must name the run's header and cells")
     searches = bool(environment.get("SIGNOFF_SEED"))
-    record_run = environment.get("MODEL_RECORD") == "1"
-    if record_run and not searches:
-        sys.exit("model: a record run needs a mismatch sample")
+    # supply coupling is taken on mismatch samples only, as it is zero by symmetry at nominal
+    record_run = environment.get("MODEL_RECORD") == "1" and searches
     kit = Path(environment.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
 
     folder.mkdir(parents=True, exist_ok=True)

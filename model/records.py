@@ -1,4 +1,5 @@
 import argparse
+import json
 import math
 import statistics
 import sys
@@ -201,12 +202,56 @@ def supply_sweep(figures, path, out):
     _save(pyplot, figure, out, caption, "supply_sweep")
 
 
+# FIGURES OF A RECORD RUN
+# The noise bench's hold share holds the S3 loop as the preamp passes it, and stands in for the
+# preamp's own share, so the model's noise is an upper bound.
+
+NOISE_NAMES = ("hold_mv", "latch_mv", "noise_mv")
+
+
+def read_noise_log(path):
+    """The noise bench's shares from its run log, printed as "name = value"."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and name.strip() in NOISE_NAMES:
+            try:
+                values[name.strip()] = float(value)
+            except ValueError:
+                raise ValueError(f"{path}: unparsed figure: {line}") from None
+    missing = [name for name in NOISE_NAMES if name not in values]
+    if missing:
+        raise ValueError(f"{path}: no {', '.join(missing)}")
+    return values
+
+
+def merge_figures(model_path, noise_path, temp_c, out):
+    data = json.loads(Path(model_path).read_text())
+    noise = read_noise_log(noise_path)
+    data["noise"] = {"temp_c": temp_c, "preamp_mv": noise["hold_mv"], "latch_mv": noise["latch_mv"],
+                     "transistor_mv": noise["noise_mv"]}
+    Figures.from_dict(data)
+    Path(out).write_text(json.dumps(data, indent=1) + "\n")
+    print(f"wrote {out}")
+
+
 # COMMAND LINE
 
 RECORDS = {"scurve": scurve, "histogram": histogram, "supply_sweep": supply_sweep}
 
 
 def main(arguments=None):
+    if arguments is None:
+        arguments = sys.argv[1:]
+    if arguments[:1] == ["figures"]:
+        parser = argparse.ArgumentParser(prog="python3 -m model.records figures")
+        parser.add_argument("--model", required=True, help="the model bench's JSON of a record run")
+        parser.add_argument("--noise-log", required=True, help="the noise bench's run log")
+        parser.add_argument("--temp", type=float, required=True, help="the noise run's temperature, C")
+        parser.add_argument("--out", required=True)
+        options = parser.parse_args(arguments[1:])
+        merge_figures(options.model, options.noise_log, options.temp, options.out)
+        return 0
     parser = argparse.ArgumentParser(prog="python3 -m model.records")
     parser.add_argument("record", choices=sorted(RECORDS))
     parser.add_argument("--figures", default=str(EXAMPLE), help="the model bench's JSON figures")

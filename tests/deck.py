@@ -24,8 +24,12 @@ TYPICAL = [
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 
 
-def run_bench(bench, dut, params=None, timeout=600):
-    """Runs benches/BENCH.sp with the comparator replaced by the stand-in file DUT.
+CONTROL = ".include build/logic/cmp_ctrl.spice"
+
+
+def run_bench(bench, dut, params=None, timeout=600, control=None):
+    """Runs benches/BENCH.sp with the comparator replaced by the stand-in file DUT, and cmp_ctrl by
+    the file CONTROL when given.
 
     Returns the figures printed as "name = value" and the whole log.
     """
@@ -33,6 +37,10 @@ def run_bench(bench, dut, params=None, timeout=600):
         raise RuntimeError("ngspice is not installed")
     lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
     body = [line for line in lines[1:] if not line.startswith(".include circuits/")]
+    if control is not None:
+        if CONTROL not in body:
+            raise RuntimeError(f"{bench}.sp includes no cmp_ctrl to replace")
+        body[body.index(CONTROL)] = f".include {Path(control).resolve()}"
     if len(body) == len(lines) - 1:
         raise RuntimeError(f"{bench}.sp includes no circuit to replace")
     extra = [f".param {name}={value}" for name, value in (params or {}).items()]

@@ -365,3 +365,26 @@ def test_sampled_spread_matches_the_summed_terms():
     sigma = math.sqrt(sum((value - mean) ** 2 for value in thresholds) / (len(thresholds) - 1))
     assert sigma == pytest.approx(expected, rel=0.05)
     assert 1.5 < expected < 3.0
+
+
+# RECORD FIGURES
+def test_noise_shares_are_read_from_the_noise_log(tmp_path):
+    from model.records import merge_figures, read_noise_log
+
+    log = tmp_path / "run.log"
+    log.write_text("alpha = 0.69\nsampled_mv = 0.197\nhold_mv = 0.207\nlatch_mv = 0.149\nnoise_mv = 0.322\n")
+    assert read_noise_log(log) == {"hold_mv": 0.207, "latch_mv": 0.149, "noise_mv": 0.322}
+    out = tmp_path / "figures.json"
+    merge_figures(Path(__file__).parent / "cases" / "model_figures.json", log, 125, out)
+    noise = json.loads(out.read_text())["noise"]
+    assert noise == {"temp_c": 125, "preamp_mv": 0.207, "latch_mv": 0.149, "transistor_mv": 0.322}
+
+
+@pytest.mark.parametrize("text", ["hold_mv = 0.207\nlatch_mv = 0.149\n", "hold_mv = 0.2\nlatch_mv = x\nnoise_mv = 0.3\n"])
+def test_missing_or_garbled_noise_log_fails(tmp_path, text):
+    from model.records import read_noise_log
+
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    with pytest.raises(ValueError):
+        read_noise_log(log)

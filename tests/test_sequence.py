@@ -4,7 +4,8 @@ import pytest
 
 from deck import run_bench
 
-STANDIN = Path(__file__).resolve().parent / "cases" / "standin_comparator.spice"
+CASES = Path(__file__).resolve().parent / "cases"
+STANDIN = CASES / "standin_comparator.spice"
 
 
 def test_ideal_comparator_makes_no_error():
@@ -26,6 +27,15 @@ def test_offset_beyond_the_overdrive_misses_one_sign(threshold_mv, wrong):
 def test_long_run_counts_every_judged_cycle():
     figures, log = run_bench("function_long", STANDIN)
     assert figures.get("errors") == 0, log[-2000:]
+    assert figures.get("decisions") == 29
+    assert figures.get("control_errors") == 0
+
+
+# Stuck on the channel, the control logic is wrong in every cycle but the first judged one, where
+# the channel is selected and valid is still low. The six bus cycles also decide the idle channel.
+def test_long_run_counts_a_stuck_control_logic():
+    figures, log = run_bench("function_long", STANDIN, control=CASES / "standin_control_stuck.spice")
+    assert figures.get("control_errors") == 32, log[-2000:]
     assert figures.get("decisions") == 29
 
 
@@ -51,12 +61,13 @@ def test_output_that_crosses_mid_supply_twice_is_wrong():
     assert "crossings 3 and 3" in log
 
 
-# 12 of the 29 judged cycles keep the last decision. The glitch scales with the square wave's
-# supply, so the largest is 20% of 1.23 V, which is 20.5% of the nominal 1.2 V.
+# 13 of the 29 judged cycles keep the last decision, the first of them because the unjudged
+# cycles before it already decide its +2 mV. The glitch scales with the square wave's supply, so
+# the largest is 20% of 1.23 V, which is 20.5% of the nominal 1.2 V.
 def test_long_run_counts_a_glitch_on_both_paths():
     figures, log = run_bench("function_long", STANDIN, {"standin_glitch_qb": 0.2})
     assert figures.get("decisions") == 29, log[-2000:]
-    assert figures.get("errors") == 12
+    assert figures.get("errors") == 13
     assert abs(figures.get("excursion_pct") - 20.5) < 0.1
 
 

@@ -25,8 +25,8 @@ alterparam q_start=0
 reset
 let delay_vp0 = delay_cm - 0.15
 let delay_vn0 = delay_cm + 0.15
-let delay_vp1 = delay_cm + (rising_mv + 2) / 4000
-let delay_vn1 = delay_cm - (rising_mv + 2) / 4000
+let delay_vp1 = delay_cm + (rising_mv + 2) / 2000
+let delay_vn1 = delay_cm - (rising_mv + 2) / 2000
 alter vinp pwl = [ 0 $&delay_vp0 11n $&delay_vp0 11.1n $&delay_vp1 ]
 alter vinn pwl = [ 0 $&delay_vn0 11n $&delay_vn0 11.1n $&delay_vn1 ]
 destroy all
@@ -50,8 +50,8 @@ end
 * q = 0 after q = 1: +300 mV, then 2 mV below the falling threshold
 alterparam q_start=1
 reset
-let delay_vp1 = delay_cm + (falling_mv - 2) / 4000
-let delay_vn1 = delay_cm - (falling_mv - 2) / 4000
+let delay_vp1 = delay_cm + (falling_mv - 2) / 2000
+let delay_vn1 = delay_cm - (falling_mv - 2) / 2000
 alter vinp pwl = [ 0 $&delay_vn0 11n $&delay_vn0 11.1n $&delay_vp1 ]
 alter vinn pwl = [ 0 $&delay_vp0 11n $&delay_vp0 11.1n $&delay_vn1 ]
 destroy all

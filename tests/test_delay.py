@@ -16,3 +16,13 @@ def test_delay_takes_the_slower_edge_and_the_hysteresis_size(rise_ns, fall_ns, h
     assert "delay_ns" in figures, log[-3000:]
     assert abs(figures["delay_ns"] - max(rise_ns, fall_ns)) < 0.02
     assert abs(figures["hysteresis_mv"] - abs(hysteresis_mv)) < 0.03
+
+
+# An overdrive of half the intended 2 mV leaves a threshold of 4 mV undecided from either side
+@pytest.mark.parametrize("threshold_mv", [4.0, -4.0])
+def test_overdrive_is_two_millivolts_beyond_a_large_threshold(threshold_mv):
+    figures, log = run_bench("delay", STANDIN, {
+        "standin_threshold": threshold_mv / 1000, "standin_hysteresis": 0,
+        "standin_rise_delay": 0.5e-9, "standin_fall_delay": 0.5e-9})
+    assert "delay_ns" in figures, log[-3000:]
+    assert abs(figures["delay_ns"] - 0.5) < 0.02

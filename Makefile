@@ -79,9 +79,21 @@ MODEL_FIGURES ?= $(RECORD_DIR)/model_figures.json
 RECORD_VENV := build/venv
 RECORD_PYTHON := $(RECORD_VENV)/bin/python
 
-.PHONY: records scurve histogram supply_sweep
+.PHONY: records scurve histogram supply_sweep curves
 
-records: scurve histogram supply_sweep
+records: scurve histogram supply_sweep curves
+
+# Transistor curves: delay against overdrive at slow_hot, threshold against common mode beside the model
+$(RECORD_DIR)/delay_curve.log: | layout netlist
+	$(SIGNOFF) sim signoff/comparator.toml delay_curve --corner slow_hot --out $(RECORD_DIR)/delay_curve
+	cp $(RECORD_DIR)/delay_curve/spec/delay_curve/slow_hot/run.log $@
+
+curves: $(RECORD_VENV)/matplotlib $(RECORD_DIR)/delay_curve.log $(MODEL_FIGURES)
+	$(RECORD_PYTHON) benches/curves.py delay --log $(RECORD_DIR)/delay_curve.log --corner slow_hot \
+		--out doc/delay_overdrive.png
+	$(RECORD_PYTHON) benches/curves.py threshold --out doc/threshold_common_mode.png --figures \
+		$(RECORD_DIR)/model/spec/model/typical_sample_1/model_figures.json \
+		$(RECORD_DIR)/model/spec/model/typical_sample_2/model_figures.json
 
 $(RECORD_DIR)/model_figures.json: | layout netlist
 	MODEL_RECORD=1 $(SIGNOFF) sim signoff/comparator.toml model --corner typical --samples 2 --out $(RECORD_DIR)/model

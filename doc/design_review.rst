@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any design work by reviewers who saw only the specification and the plan.
 Their findings, each with a failing case worked by hand, are kept below with the fix that the plan
 took and the run that now covers it. A second reading of the plan later added case S1, a review of
-the first circuit cases C1 to C4, and a review of the plan for the drawn core cases D1 to D4.
+the first circuit cases C1 to C4, and a review of the plan for the drawn core cases D1 to D5.
 
 Findings of the first review
 ----------------------------
@@ -215,3 +215,17 @@ Review of the plan for the drawn core
        its inner pair sits in the opposite outer gap, so both have equal lengths and neither crosses
        the other. They need no TopMetal2 crossing at all.
      - lvs; cm_shift and testbus_agreement on the extracted core
+   * - D5
+     - model_agreement compares the model and the transistors of one netlist, so a slip that moves
+       both, such as an S2 wider on one side, cannot fail it. A doubled S2 gives about 50 mV of
+       offset, outside the search's 25 mV bracket, so every search stops and the fault would be a
+       crash instead of a catch.
+     - false pass of the fault that must move a figure of the model
+     - The planted fault draws one S2 at 10 um against its partner's 8 um, in the schematic and the
+       layout script together. The model bench prints systematic_offset_mv, the model's charge-error
+       and preamplifier terms referred to the input at nominal, which are zero by symmetry, and the
+       own row systematic_offset holds it to 0.5 mV at every corner. With the fault it reads 2.6 to
+       6.5 mV (worst at fast_cold), against 0.08 to 0.12 mV without it, and function_corners counts
+       4 wrong decisions at typical (signoff faults check, extracted core).
+     - faults phi1a_width_function and phi1a_width_systematic of signoff/comparator.toml
+

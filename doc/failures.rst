@@ -218,3 +218,29 @@ Transmission lines in the delay stand-in
    The delay stand-in first made its latch delays with lossless transmission lines, and ngspice
    once aborted with a heap error after a ``reset`` in a clean-clone CI run. Fix: each delay is an
    RC followed by a sharp threshold, which has passed every run since.
+
+Delay overdrive at half its size
+   The delay bench applied (threshold + 2 mV)/2 instead of threshold + 2 mV, because each input
+   moved by the millivolt figure over 4000 rather than 2000. The figure stayed plausible (2.14 ns
+   at slow_hot on the extracted core), since the nominal threshold is small and half the overdrive
+   only slows the latch, and the stand-in tests used a threshold of 1.1 mV where half the
+   overdrive still decides. Fix: the factor is 2000, and a new test with stand-in thresholds of +4
+   and -4 mV fails with the old factor (the cycle stays undecided) and passes with the new one.
+
+Vector of length one in the model bench
+   The model bench's run at the measured threshold printed the figures of the last block run
+   instead of its own, because ngspice does not index a vector of length one and kept the old
+   value without an error. Fix: the block runs read such a vector whole, and the bench checks that
+   the latch point ran at the latch's common mode and at the threshold found, which it did not.
+
+Control logic
+-------------
+
+Channel decision flagged valid before a requested test-bus path
+   With test_en held high through reset, the first cut of cmp_ctrl selected the channel for two
+   periods and flagged one channel decision valid before it changed over to the bus, because its
+   test-pin synchroniser was held in reset and read 0 (Icarus logic bench). A tester that holds the
+   pin high would have read that decision as a test-bus result. Fix: the two synchroniser stages
+   have no reset and sample the pin while reset is asserted, so the bus is the first path selected.
+   The reset test still finds every output known after reset.
+

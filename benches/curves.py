@@ -1,5 +1,3 @@
-"""Datasheet curves from bench records: delay against overdrive, threshold against common mode."""
-
 import argparse
 import re
 import sys

@@ -1,5 +1,3 @@
-"""Model bench: block figures and transistor thresholds of one sample, and the model beside them."""
-
 import json
 import math
 import os

@@ -8,6 +8,7 @@ compose seq_cm values 0.35 0.35 0.35 0.35 0.35 0.35 0.35 0.35 0.35 0.35 0.35 0.3
 compose seq_vd values 0.01 (-0.01) 0.01 (-0.01) 0.01 (-0.01) 0.01 (-0.01) 0.01 (-0.01) 0.01 (-0.01)
 compose seq_bus values 0 0 0 0 0 0 0 0 0 0 0 0
 compose seq_idle values 0 0 0 0 0 0 0 0 0 0 0 0
+let seq_controlled = 0
 .endc
 .include benches/sequence.inc
 .control

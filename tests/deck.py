@@ -1,5 +1,3 @@
-"""Runs a project bench on a stand-in circuit with ngspice, at the typical corner."""
-
 import os
 import re
 import shutil
@@ -27,11 +25,12 @@ FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 CONTROL = ".include build/logic/cmp_ctrl.spice"
 
 
-def run_bench(bench, dut, params=None, timeout=600, control=None):
+def run_bench(bench, dut, params=None, timeout=600, control=None, strict=True):
     """Runs benches/BENCH.sp with the comparator replaced by the stand-in file DUT, and cmp_ctrl by
     the file CONTROL when given.
 
-    Returns the figures printed as "name = value" and the whole log.
+    Returns the figures printed as "name = value" and the whole log. Unless STRICT is false, an
+    ngspice error fails the run, as it voids the run in signoff.
     """
     if shutil.which("ngspice") is None:
         raise RuntimeError("ngspice is not installed")
@@ -57,6 +56,11 @@ def run_bench(bench, dut, params=None, timeout=600, control=None):
             ["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=timeout
         )
     log = result.stdout + result.stderr
+    # signoff voids a run on any ngspice error, so the stand-in runs do too
+    errors = [line for line in log.splitlines() if "not available or has zero length" in line
+              or line.startswith("Error:")]
+    if strict and errors:
+        raise RuntimeError(f"ngspice reported errors in {bench}: {errors[:3]}")
     figures = {}
     for line in log.splitlines():
         match = FIGURE.match(line.strip())

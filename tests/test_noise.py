@@ -41,13 +41,13 @@ def test_latch_share_is_the_integration_of_its_input_density():
 
 
 def test_noise_prints_nothing_without_an_operating_point():
-    figures, log = run_bench("noise", STANDIN, {"standin_unsolvable": 1}, timeout=300)
+    figures, log = run_bench("noise", STANDIN, {"standin_unsolvable": 1}, timeout=300, strict=False)
     assert "noise_mv" not in figures
     assert "Transient op started" not in log
     assert "found no operating point" in log
 
 
 def test_noise_prints_nothing_when_the_latch_never_falls():
-    figures, log = run_bench("noise", STANDIN, {"standin_latch_current": 0})
+    figures, log = run_bench("noise", STANDIN, {"standin_latch_current": 0}, strict=False)
     assert "noise_mv" not in figures
     assert "no output fall" in log

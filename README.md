@@ -34,6 +34,19 @@ specification is simulated on its extracted netlist.
 | sel_chan, sel_bus | in | static selects, never both high, both low for one period at a change |
 | q, qb | out | decision, q = 1 when inp - inn exceeds the threshold, valid about 5 ns after clk falls |
 
+The control logic cmp_ctrl (rtl/cmp_ctrl.sv) sits beside the comparator in the channel's digital
+block and drives its selects.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | the comparator's clock |
+| rst_n | in | asynchronous reset, active low |
+| test_en | in | static test pin, asynchronous (1 selects the test bus) |
+| q | in | the comparator's decision |
+| sel_chan, sel_bus | out | path selects, both low for one full period at every change and for three periods after reset |
+| trip | out | q registered on the rising clk edge |
+| valid | out | trip holds a decision taken on a settled path; low through reset, the change-over period and the first decision after it |
+
 ## Results
 
 The core is simulated as extracted from its layout (Magic, capacitance only), and the phase
@@ -122,12 +135,19 @@ Two commands after a fresh clone:
 - `make test` runs everything that CI runs: the tests of the measurement code, the layout and our
   rule check, then `signoff run` on every configuration in signoff/, whole.
 
-`make crossings` runs the block benches and the function bench at the crossings of the ranges.
+Outside CI:
+
+- `make crossings` runs the block benches and the function bench at the crossings of the ranges.
+- `make records` draws the model's records and the datasheet's curves (below) into doc/.
+- `make logic`, `make flow` and `make netlist` run the control logic's Icarus benches, take it
+  through the kit's OpenROAD flow, and write its kit-cell netlist for ngspice.
 
 The project needs these tools on the machine: ngspice, KLayout with its Python module, Magic and
-Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with pytest and pytest-xdist, and `signoff`,
-the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints.
+Netgen, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Icarus Verilog, the IHP
+SG13G2 kit under `$PDK_ROOT`, Python 3 with pytest and pytest-xdist, and `signoff`, the project's
+sign-off command. The records install matplotlib into build/venv. Only a run whose last line is
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`, which CI prints.
 
 ## Layout of the repository
 
@@ -135,12 +155,16 @@ the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is 
 |---|---|
 | circuits/ | one hand-written SPICE block a file; comparator.spice is the top |
 | layout/ | the core's layout script, the picture script and our own rule check |
-| benches/ | plain ngspice decks for sign-off, the shared fixture, the threshold search and the decision sequence |
-| benches/blocks/ | block benches on the schematic blocks, run at the crossings and read by no row of CI |
+| benches/ | plain ngspice decks for sign-off, the shared fixture, the threshold search, the decision sequence, and the command benches of the model, the logic and the flow |
+| benches/blocks/ | block benches on the schematic blocks, run at the crossings and read by no row of CI, and a deck of cmp_ctrl's kit-cell netlist |
+| benches/logic/ | the self-checking Icarus bench of cmp_ctrl and its reset test |
+| rtl/ | cmp_ctrl in SystemVerilog |
+| flow/ | cmp_ctrl's OpenROAD flow settings and constraints, and the script that writes its kit-cell netlist |
+| model/ | the Python model, its mismatch terms and its records |
 | signoff/ | the locked limits, the configurations of the comparator and of the core, and the pending list |
 | signoff/crossings/ | the configuration of the crossings, outside CI |
 | tests/ | tests of the measurement code on stand-ins (tests/cases) and planted faults (tests/faults) |
-| doc/ | design review, design failures, crossings and the layout picture |
+| doc/ | datasheet, design review, design failures, crossings, the layout picture and the curves |
 
 ## Measurement
 
@@ -181,6 +205,71 @@ The benches' measurement code (threshold search, decision sequence with its judg
 outputs, delay, supply and common-mode shifts, test-bus difference, noise and power) is tested in
 tests/ against ideal stand-ins with known answers, and against stand-ins that never flip, never
 decide, glitch or carry no current, for which no figure may be printed.
+
+## Model
+
+The Python model (model/comparator.py) forms the threshold from the figures of the blocks, each
+taken inside the whole circuit at one corner and mismatch sample, so a disagreement with the
+transistors points at the block whose figure is off. With Vd = inp - inn:
+
+- at the latch_clk rise the top plates differ by d_tp = -alpha·Vd + e_s, where e_s is the sampled
+  charge error (the top-plate difference at zero input);
+- the preamplifier gives d_pre = A·(-d_tp - Vos_pre);
+- the StrongARM decides q = 1 when d_pre > Vos_latch.
+
+So the threshold is Vth = (e_s + Vos_pre + Vos_latch/A)/alpha, and the systematic offset, the part
+that a symmetric circuit cancels, is (e_s + Vos_pre)/alpha at nominal.
+
+| Parameter | Taken from |
+|---|---|
+| alpha, A | two runs at -5 and +5 mV at each common mode |
+| e_s, Vos_pre | the run at zero input at each common mode |
+| Vos_latch | d_pre at the transistors' threshold at 0.35 V, then used at every common mode |
+| C, Cp | 600 fF a side, Cp = C·(1/alpha - 1) |
+| noise shares | sampled kT/(C+Cp) and the S3 loop's kT/Cs from the equations, preamp and latch from the noise bench |
+| supply coupling | the same runs and search with vdd 30 mV higher (record runs only) |
+
+The model bench (benches/model_bench.py) is a command bench. It writes one deck from signoff's
+header and netlist (extracted core, schematic phase generator, bias and SR latch), and that one
+ngspice run holds the block runs and the threshold searches at 0.2, 0.35 and 0.5 V of the sample,
+so every figure comes from the same mismatch draw. It prints each term, the model's and the
+transistors' thresholds, and error_mv, the largest difference over the three common modes. Since
+Vos_latch is taken at 0.35 V, the difference there is only the model's non-linearity, and the
+figures at 0.2 and 0.5 V test whether the charge error carries the common-mode dependence. At
+nominal the bench runs no search and prints systematic_offset_mv, the worst of the three common
+modes, for the own row systematic_offset.
+
+The model leaves out the supply edge's own capacitive kick, the gain's supply dependence and the
+preamp's settling, input-dependent charge injection, and in the offset histogram the StrongARM's
+PMOS cross pair and the length and width terms of S2 and the dummies. Its noise counts the S3 loop
+twice (once by itself and once in the noise bench's hold share, which stands in for the preamp),
+so it is an upper bound.
+
+## Control logic
+
+cmp_ctrl samples test_en through two flip-flops that have no reset, so a path requested during
+reset is the first one selected. Reset asserts at once and releases through a two-stage
+synchroniser. When the synchronised pin differs from the selected path, both selects fall at the
+next rising clk edge and the new one rises one period later, and a request that moves back inside
+that period starts it again. trip registers q on every rising edge. valid is high when a select
+was up through the period just ended and the one before it, which leaves out the period with both
+selects low and the first decision on the new path.
+
+- benches/logic/cmp_ctrl_tb.sv runs cmp_ctrl against a behavioural comparator that decides through
+  the selected path only (X while it settles and when no select or both are high), with inputs of
+  opposite sign on the two paths. It checks every edge and traces reset, both paths, change-overs
+  both ways, a change-over requested during reset, a request that moves back, and pulses shorter
+  than a period (a pulse across a rising edge becomes a one-period request, one between two edges
+  is missed).
+- benches/logic/cmp_ctrl_reset_tb.sv starts every flip-flop unknown, random or X, drives X or
+  random inputs during reset, and fails on any unknown output after reset is asserted.
+- benches/logic.py runs both in Icarus and prints their failed checks as logic.failures.
+- benches/flow.py takes cmp_ctrl through the kit's OpenROAD flow (flow/) with the slow and fast
+  Liberty corners and a 5% derate, then times the routed and extracted result with OpenSTA one
+  corner at a time, and reads the detailed router's violation count.
+- function_long runs cmp_ctrl as a netlist of kit cells at transistor level (`make netlist`,
+  flow/netlist.py): test_en moves the comparator from the channel to the test bus through it, and
+  the sequence checks its selects, trip and valid in every cycle.
 
 ## Own rule check
 

@@ -50,27 +50,33 @@ block and drives its selects.
 ## Results
 
 The core is simulated as extracted from its layout (Magic, capacitance only), and the phase
-generator, bias and SR latch as schematics with kit junction areas and estimated wire loads. Every
-figure below is printed by `signoff run signoff/comparator.toml` on this machine, at the corner
-named, in the run recorded under Run time. The Python model is not built yet.
+generator, bias and SR latch as schematics with kit junction areas and estimated wire loads. The
+control logic runs as RTL in Icarus, as a routed layout in OpenROAD, and in function_long as a
+netlist of kit cells at transistor level. Every figure below is printed by `signoff run
+signoff/comparator.toml` in the clean-clone CI run recorded under Run time, at the corner named.
+The datasheet (doc/datasheet.md) gives each row with its margin and source.
 
 | Row | Specification | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_typical | 0 wrong decisions | 0 of 29 | function_long, typical | met |
+| function_typical | 0 wrong decisions | 0 of 29, control logic 0 wrong | function_long, typical | met |
 | function_corners | 0 wrong decisions | 0 of 14 at each corner | function, all four corners | met |
 | offset_sigma | at most 5 mV | 2.49 mV (2.18 to 2.49) | offset, fast_cold, 30 samples | met |
 | offset_sigma_stretch | 3 mV | 2.49 mV | offset, fast_cold, 30 samples | met (stretch) |
-| delay | at most 3 ns | 2.14 ns (1.70 at slow_cold) | delay, slow_hot | met |
+| delay | at most 3 ns | 1.86 ns (1.51 at slow_cold) | delay, slow_hot | met |
 | hysteresis (printed) | none | 0.061 mV | delay, slow_hot | printed |
 | cm_shift | at most 1.5 mV | 0.134 mV | cm_shift, fast_cold sample 5 | met |
 | supply_shift | at most 2 mV | 0.134 mV | supply, slow_hot sample 1 | met |
 | testbus_agreement | at most 0.5 mV | 0.293 mV | testbus, fast_cold sample 5 | met |
 | noise | at most 0.8 mV | 0.322 mV (0.197 sampled, 0.207 hold, 0.149 latch) | noise, fast_cold at 125 C | met |
 | power | at most 200 uW | 143 uW | power, typical | met |
+| model_agreement | at most 0.5 mV | 0.018 mV | model, fast_cold sample 2 | met |
+| logic_bench | 0 failed checks | 0 | logic (Icarus bench and reset test) | met |
+| logic_setup_slack | at least 0 ns | 9.63 ns | flow, worst of the slow and fast Liberty corners | met |
+| logic_hold_slack | at least 0 ns | 0.111 ns | flow, worst of the slow and fast Liberty corners | met |
+| logic_route | 0 violations | 0 | flow, detailed routing | met |
 | overload_residue (own row) | at most 50 uV | 13.0 uV | overload, slow_cold | met |
+| systematic_offset (own row) | at most 0.5 mV | 0.116 mV (0.079 to 0.116) | model, fast_cold, nominal | met |
 | core_function (core configuration) | 0 wrong decisions | 0 of 14 at each corner | function with the extracted core, `signoff run signoff/core.toml` | met |
-| model_agreement | at most 0.5 mV | not measured | | open: the model is not built yet |
-| logic_bench, logic_setup_slack, logic_hold_slack, logic_route | | not measured | | open: cmp_ctrl is not built yet |
 
 The held output of the SR latch moves at most 2.62% of vdd while the losing StrongARM output
 dips (function, every corner), against the 10% that the function benches allow. signoff's own
@@ -78,19 +84,20 @@ table labels these rows "on the schematic", although its notes for the run list 
 around the core as simulated from SPICE.
 
 Extraction moved these figures against the schematic. The schematic column comes from the last
-schematic runs of the same benches: the previous sign-off run, and for the delay and the noise the
-runs after the SR latch and noise bench repairs.
+schematic runs of the same benches, before the core was drawn.
 
 | Figure | Schematic | Extracted core |
 |---|---|---|
 | alpha (noise bench, AC, at 125 C) | 0.73 to 0.77 | 0.67 to 0.71 |
 | offset sigma | 2.24 to 2.34 mV | 2.18 to 2.49 mV |
-| delay at slow_hot | 1.30 ns | 2.14 ns |
+| delay at slow_hot, half the overdrive (see below) | 1.30 ns | 2.14 ns |
 | testbus_agreement | 0.34 mV | 0.293 mV |
 | noise at fast_cold, 125 C | 0.403 mV | 0.322 mV |
 
 The delay grew because outp, outn and the StrongARM's inner nodes carry 20 to 35 fF more of wiring
-than the schematic's estimate. The offset without mismatch is -0.25 mV at typical (offset bench,
+than the schematic's estimate. Both delay figures of this table were taken by a delay bench that
+applied half of the 2 mV overdrive (doc/failures.rst). With the full overdrive the extracted core
+gives 1.86 ns at slow_hot. The offset without mismatch is -0.25 mV at typical (offset bench,
 no samples, extracted core), after the pair routing was made symmetric (doc/failures.rst).
 
 Corners: typical (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 125 C, wcs passives), slow_cold
@@ -202,9 +209,13 @@ No block has feedback and none is self-biased: the bias comes from the 10 uA ben
 preamplifier and the latches are open loop. So no stability or start-up row applies.
 
 The benches' measurement code (threshold search, decision sequence with its judgement of the held
-outputs, delay, supply and common-mode shifts, test-bus difference, noise and power) is tested in
-tests/ against ideal stand-ins with known answers, and against stand-ins that never flip, never
-decide, glitch or carry no current, for which no figure may be printed.
+outputs and of cmp_ctrl's selects, trip and valid, delay, supply and common-mode shifts, test-bus
+difference, noise and power) is tested in tests/ against ideal stand-ins with known answers, and
+against stand-ins that never flip, never decide, glitch, carry no current or hold a stuck control
+logic, for which no figure may be printed or every wrong cycle must count. A stand-in run fails on
+any ngspice error, as a sign-off run does. The model, the model bench's reading of its runs, the
+readers of the logic bench, the flow's reports and the curves have their own tests with known
+answers and garbled inputs.
 
 ## Model
 
@@ -287,16 +298,22 @@ CI runs it on the built core (0 violations of either rule).
 
 ## Open items and faults
 
-`signoff/pending` lists every row and part that is not met or not built yet, and CI prints it. The
-Python model, the control logic cmp_ctrl with its flow, the phi1a-width fault, the change-over
-fault and the datasheet are still to come.
+`signoff/pending` lists every row and part that is not met or not built yet, and CI prints it.
+It is empty: every row of the specification is met, and every cell and fault is built.
 
-Two planted faults are caught, each patching the layout script and rebuilt by `make layout`:
+Five planted faults are caught by the faults check of `signoff run`. Those in the core patch its
+schematic and the layout script together and are rebuilt by `make layout`:
 
-- tests/faults/strongarm_reset.patch removes the reset device of a StrongARM inner node from the
-  schematic and the layout together, and fails function_corners in signoff/comparator.toml.
+- tests/faults/strongarm_reset.patch removes the reset device of a StrongARM inner node, and fails
+  function_corners in signoff/comparator.toml.
+- tests/faults/phi1a_width.patch draws one S2 at 10 um against its partner's 8 um. It fails
+  function_corners and the own row systematic_offset (2.6 to 6.5 mV against 0.5 mV), which the
+  model bench prints at nominal. model_agreement alone could not catch it, because the fault moves
+  the model and the transistors alike.
 - tests/faults/mim_plates.patch joins one capacitor unit with its plates swapped, and fails lvs in
   signoff/core.toml.
+- tests/faults/changeover.patch lets cmp_ctrl raise the new select at the edge where the old one
+  falls, and fails logic_bench.
 
 ## Run time
 
@@ -312,9 +329,17 @@ a search no faster (27.6 and 31.3 s with every node saved, 32.0 and 41.3 s with 
 the other on this machine). Each of the 15 transients of a search spends about 0.7 s on its
 operating point and 1.1 to 1.7 s on the 9.4 ns that follow.
 
+The model bench adds three searches and ten short runs to every sample: about 110 s a sample at
+typical on one core, 190 s for its twelve samples on six cores. The flow bench takes about 40 s and
+the logic bench under a second. function_long, now with cmp_ctrl in kit cells and four more
+cycles, takes about 5.5 minutes at typical and runs beside the searches.
+
 The whole CI run (`.ci/run` in a fresh clone with ../shared beside it and an empty HOME: installs,
 tests of the measurement code, layout and rule check, then `signoff run` on both configurations)
-took 2,127 s, about 35 minutes, on this machine's 8 cores, and ended in `SIGNOFF OPEN` for the
-comparator (every failed item on the pending list) and `SIGNOFF PASS` for the core. That is over
-the 30 minutes that CI aims at. A machine with 2 cores would take about four times as long, which
-is past CI's 120 minutes, so the searches need a cheaper window before the model bench adds its own.
+took @@CIWALL@@ on this machine's 8 cores, and ended in @@VERDICT@@. The earlier run with the drawn
+core but without the model, the logic and the flow took 2,127 s with other work on the machine.
+
+We did not narrow the search window. The search must first check -25 and +25 mV, so a window of
+3 mV around a first estimate saves three bisection steps and costs two more bracket checks, one
+transient of fifteen. A machine with 2 cores would take about four times as long as this one,
+which is past CI's 120 minutes; the searches' count is set by the locked rows' samples and corners.

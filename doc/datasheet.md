@@ -1,0 +1,151 @@
+# scout-latch comparator datasheet
+
+scout-latch is a clocked, fully differential comparator for the overcurrent and threshold channels
+of IHP SG13G2 motor-drive chips. It resolves 2 mV within 3 ns at 20 MS/s from one 1.2 V supply that
+it shares with gate-drive logic, on sg13_lv devices only.
+
+The input is sampled by the bottom plates of two 600 fF cap_cmim capacitors. phi1a releases the top
+plates before the input switches open, so the input switches' charge returns to the source and the
+top-plate switches' charge is common mode. On phi2 the bottom plates are shorted, and the held
+difference appears on the top plates scaled by alpha = C/(C+Cp). A resistively loaded NMOS pair in
+weak inversion amplifies it by about 5, a StrongARM latch resolves it 1.5 to 3.5 ns after phi2, and
+a NAND SR latch holds the decision for the rest of the period. Static selects connect the sampling
+network to a differential test bus instead of the channel, so that a tester can sweep the input
+and find the 50% point. The control logic cmp_ctrl synchronises the test pin, drives the selects
+with one idle period at every change, and registers the decision.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| inp, inn | analog in | channel input |
+| tbp, tbn | analog in | differential test bus |
+| clk | in | clock, high to track; the decision follows its falling edge |
+| ibias | in | 10 uA bias current into the pin |
+| sel_chan, sel_bus | in | path selects from cmp_ctrl, never both high |
+| q, qb | out | decision, q = 1 when inp - inn exceeds the threshold |
+
+cmp_ctrl: clk, rst_n (asynchronous reset), test_en (static test pin) and q in; sel_chan, sel_bus,
+trip (q registered on the rising clk edge) and valid out. valid is low through reset, the period
+with both selects low and the first decision after it.
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supply | 1.08 to 1.32 V, with a 60 mVpp square wave of 100 ps edges from shared logic |
+| Temperature | -40 to 125 C |
+| Input common mode | 0.2 to 0.5 V |
+| Clock | 20 MHz, phi1 at least 20 ns, edges from a kit buffer (sg13g2_buf_2) |
+| Bias | 10 uA into ibias |
+| Channel source | 1 kOhm a line (the shunt amplifier's output) |
+| Test-bus source | 2 kOhm and 2 pF a line (pad, bus wiring and the other channels' off switches) |
+| Load | one kit flip-flop D input and 20 fF of wire on each of q and qb |
+
+Every figure below holds under these conditions. A higher source impedance on the test bus slows
+the recharge of the bottom plates after each short and moves the test-bus threshold.
+
+Corners: typical (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 125 C, worst-case passives), slow_cold
+(ss, 1.08 V, -40 C, worst-case passives), fast_cold (ff, 1.32 V, -40 C, best-case passives). The
+noise row runs at 125 C at each corner. The crossings of the ranges (fast and hot at both supply
+ends, slow and cold, transistors against passives) are run outside sign-off and recorded in
+doc/crossings.rst.
+
+## Performance
+
+Every figure comes from the clean-clone CI run recorded in the README (section Run time), which
+runs `signoff run` on signoff/comparator.toml and signoff/core.toml, except where a make target is
+named. The source says what was simulated: the extracted core is the drawn sampler, preamplifier and
+StrongARM as Magic extracts them (capacitance only), with the phase generator, bias and SR latch as
+schematics with kit junction areas and estimated wire loads. The specification sets cm_shift,
+supply_shift, noise, power and testbus_agreement on the schematic; we run them on the extracted
+core as well, which is the stricter test. The margin is the distance to the limit.
+
+| Row | Specification | Worst figure | Corner | Margin | Source | Run |
+|---|---|---|---|---|---|---|
+| Offset sigma before trim | at most 5 mV | 2.49 mV | fast_cold (2.18 to 2.49 over the corners) | 2.51 mV | extracted core, 30 mismatch samples a corner | offset |
+| Offset sigma, stretch | 3 mV | 2.49 mV | fast_cold | 0.51 mV | extracted core, 30 samples a corner | offset |
+| Delay, latch_clk to q at 2 mV beyond the threshold | at most 3 ns | 1.86 ns | slow_hot (1.51 at slow_cold) | 1.14 ns | extracted core, both edges at 0.2 and 0.5 V after 300 mV of the other sign | delay |
+| Threshold shift over 0.2 to 0.5 V common mode | at most 1.5 mV | 0.134 mV | fast_cold, sample 5 of 6 | 1.37 mV | extracted core, mismatch samples | cm_shift |
+| Threshold shift under a 60 mVpp supply square wave | at most 2 mV | 0.134 mV | slow_hot, sample 1 of 4 | 1.87 mV | extracted core, edges at four phases, mismatch samples | supply |
+| Input-referred noise at 125 C | at most 0.8 mV rms | 0.322 mV | fast_cold at 125 C | 0.478 mV | estimate from .noise of three frozen phases plus sampled kT/C, extracted core | noise |
+| Supply power at 20 MS/s, bias current included | at most 200 uW | 143 uW | typical | 57 uW | extracted core, average over 10 cycles | power |
+| Test-bus offset against channel offset | at most 0.5 mV | 0.293 mV | fast_cold, sample 5 of 6 | 0.207 mV | extracted core, mismatch samples | testbus |
+| Hysteresis (printed, no limit) | none | 0.061 mV | slow_hot | | extracted core | delay |
+| Wrong decisions, long run | 0 | 0 of 29, control logic 0 wrong | typical | | extracted core, cmp_ctrl in kit cells at transistor level | function_long |
+| Wrong decisions at 2 mV after 300 mV | 0 | 0 of 14 | every corner | | extracted core | function |
+| Held output excursion (within function) | at most 10% of vdd | 2.62% | slow_hot | 7.4% of vdd | extracted core | function |
+| Model against transistors, threshold over common mode | at most 0.5 mV | 0.018 mV | fast_cold, sample 2 of 3 | 0.482 mV | model against the extracted core, same sample | model |
+| Systematic offset of the model's charge and preamp terms (own row) | at most 0.5 mV | 0.116 mV | fast_cold, nominal (0.079 to 0.116) | 0.384 mV | model from the extracted core | model |
+| Overload residue after a 20 ns phi1 (own row) | at most 50 uV | 13.0 uV | slow_cold | 37 uV | extracted core | overload |
+| Core function (core configuration) | 0 | 0 of 14 | every corner | | extracted core alone, with DRC and LVS clean | function in signoff/core.toml |
+| Control logic bench and reset test | 0 failed checks | 0 of 1,275 | no corner | | RTL in Icarus | logic |
+| Control logic setup slack, 5% derate | at least 0 | 9.63 ns | slow Liberty corner | 9.63 ns | routed layout, OpenROAD | flow |
+| Control logic hold slack, 5% derate | at least 0 | 0.111 ns | fast Liberty corner | 0.111 ns | routed layout, OpenROAD | flow |
+| Control logic routing violations | 0 | 0 | | | routed layout, OpenROAD | flow |
+
+The model gives these figures beside the rows (`make records`, typical, mismatch sample 1 of the
+model bench, noise at 125 C):
+
+| Figure | Model | Transistors |
+|---|---|---|
+| Offset sigma at 0.35 V | 2.27 mV from the Pelgrom terms, 2.31 mV over 1000 samples | 2.18 to 2.49 mV (offset, extracted core, 30 samples a corner) |
+| Noise at 125 C | 0.363 mV, an upper bound (the S3 loop counts twice) | 0.282 mV (noise bench at typical) |
+| Worst threshold shift from a 30 mV supply step | 0.023 mV, static terms only | 0.134 mV (supply, with the edge's own kick) |
+
+The static supply model gives a sixth of the transistors' worst shift. The two come from different
+mismatch draws, and we have not separated the edge's own capacitive kick into the floating plates
+and the regenerating latch from the rest, but the static terms alone cannot account for the
+transistors' figure. The model is not used for any row.
+
+## Curves
+
+Each curve is committed with the command that draws it. `make records` draws all of them except
+the layout: the model's records from mismatch sample 1 of the model bench at typical with its supply
+runs and from the noise bench at typical and 125 C, and the delay curve from a run at slow_hot.
+
+### Threshold against common mode
+
+![Threshold against common mode](threshold_common_mode.png)
+
+Model and transistors for two mismatch samples of the model bench at typical (extracted core). The
+model follows the transistors within 0.016 mV. `make curves`.
+
+### Offset histogram
+
+![Offset histogram](offset_histogram.png)
+
+1000 samples of the model's threshold, each term drawn from its Pelgrom sigma (device sizes from
+circuits/, mismatch figures from the PDK), at typical. The preamp pair dominates (1.90 mV at the
+input), then the load resistors (0.80 mV) and the StrongARM's input and cross pairs (0.61 and
+0.59 mV). `make histogram`.
+
+### Delay against overdrive
+
+![Delay against overdrive](delay_overdrive.png)
+
+latch_clk to q at slow_hot, 0.35 V common mode, each point after a -300 mV cycle (extracted core,
+benches/delay_curve.sp). 1.54 ns at 2 mV, 2.46 ns at 0.1 mV. `make curves`.
+
+### S-curve
+
+![S-curve](scurve.png)
+
+Probability of q = 1 against input at typical, from the model's threshold and noise (0.363 mV),
+beside the transistor threshold with the noise bench's estimate (0.282 mV, at 125 C). `make scurve`.
+
+### Threshold shift against supply-edge phase
+
+![Threshold shift against supply-edge phase](supply_phase.png)
+
+Static model, a +/-30 mV edge placed over the whole 50 ns period, typical, mismatch sample 1. The
+transistor bench places the edge at four phases and reads up to 0.134 mV (supply row), well above
+the static model's 0.023 mV, which leaves out the edge's own kick. `make supply_sweep`.
+
+### Layout
+
+![Layout of the core](layout.png)
+
+comparator_core, 150 by 129 um: sampler switches, preamp and StrongARM in rows on the left, the
+2 by 4 common-centroid capacitor array with its dummy ring on the right. `make picture`.

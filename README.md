@@ -336,10 +336,13 @@ cycles, takes about 5.5 minutes at typical and runs beside the searches.
 
 The whole CI run (`.ci/run` in a fresh clone with ../shared beside it and an empty HOME: installs,
 tests of the measurement code, layout and rule check, then `signoff run` on both configurations)
-took @@CIWALL@@ on this machine's 8 cores, and ended in @@VERDICT@@. The earlier run with the drawn
-core but without the model, the logic and the flow took 2,127 s with other work on the machine.
+took 1,645 s, about 27 minutes, on this machine's 8 cores with nothing else running, and ended in
+`SIGNOFF PASS` for both configurations (commit ddb5ee0; the spec group of the comparator took
+1,330 s and its faults check 90 s). It is the run that the results above and the datasheet name.
+The earlier run with the drawn core but without the model, the logic and the flow took 2,127 s
+with other work on the machine.
 
 We did not narrow the search window. The search must first check -25 and +25 mV, so a window of
 3 mV around a first estimate saves three bisection steps and costs two more bracket checks, one
 transient of fifteen. A machine with 2 cores would take about four times as long as this one,
-which is past CI's 120 minutes; the searches' count is set by the locked rows' samples and corners.
+close to CI's 120 minutes; the searches' count is set by the locked rows' samples and corners.

@@ -7,6 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model.comparator import Figures, threshold_mv  # noqa: E402
+from model.records import load_pyplot, save  # noqa: E402
 
 NUMBER = r"([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
 CURVE_POINT = re.compile(rf"^curve point {NUMBER} {NUMBER}$")
@@ -36,28 +37,11 @@ def read_delay_log(path):
     return threshold, points
 
 
-def pyplot():
-    import matplotlib
-
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plot
-
-    plot.rcParams.update({"font.size": 8})
-    return plot
-
-
-def save(plot, figure, out, caption, target):
-    figure.text(0.01, 0.01, f"{caption}. Drawn by make {target}.", fontsize=6, color="0.3")
-    figure.savefig(out, dpi=100, metadata={"Software": f"make {target} (benches/curves.py)"})
-    plot.close(figure)
-    print(f"wrote {out}")
-
-
 def delay_curve(log, corner, out):
     threshold, points = read_delay_log(log)
     for overdrive, delay in points:
         print(f"overdrive {overdrive:g} mV: {delay:.3f} ns")
-    plot = pyplot()
+    plot = load_pyplot()
     figure, axes = plot.subplots(figsize=(5.0, 3.0))
     axes.semilogx([p[0] for p in points], [p[1] for p in points], "o-")
     axes.axhline(3.0, color="0.5", linewidth=0.8, linestyle="--", label="specification, 3 ns at 2 mV")
@@ -70,11 +54,11 @@ def delay_curve(log, corner, out):
     figure.tight_layout(rect=(0, 0.05, 1, 1))
     caption = (f"Extracted core, {corner}, 0.35 V common mode, threshold {threshold:.3f} mV, "
                f"each point after -300 mV")
-    save(plot, figure, out, caption, "curves")
+    save(plot, figure, out, caption, "curves", "benches/curves.py")
 
 
 def threshold_curve(paths, out):
-    plot = pyplot()
+    plot = load_pyplot()
     figure, axes = plot.subplots(figsize=(5.0, 3.0))
     for index, path in enumerate(paths):
         figures = Figures.from_json(path)
@@ -91,7 +75,7 @@ def threshold_curve(paths, out):
     axes.legend(fontsize=7)
     figure.tight_layout(rect=(0, 0.05, 1, 1))
     caption = f"Model bench, extracted core, {figures.corner}, mismatch samples 1 to {len(paths)}"
-    save(plot, figure, out, caption, "curves")
+    save(plot, figure, out, caption, "curves", "benches/curves.py")
 
 
 def main(arguments=None):

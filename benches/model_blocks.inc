@@ -5,7 +5,6 @@
 * model_ok.
 .control
 let model_ok = 1
-let model_supply = v(vdd_clean)[0]
 let model_cm_index = 0
 while model_cm_index < length(model_cm)
   let model_vd_index = 0

@@ -48,7 +48,7 @@ def _point(figures):
     return figures.point_at(figures.latch_common_mode_v)
 
 
-def _pyplot():
+def load_pyplot():
     import matplotlib
 
     matplotlib.use("Agg")
@@ -58,10 +58,10 @@ def _pyplot():
     return pyplot
 
 
-def _save(pyplot, figure, out, caption, record):
+def save(pyplot, figure, out, caption, record, script="model/records.py"):
     caption = f"{caption}. Drawn by make {record}."
     figure.text(0.01, 0.01, "\n".join(textwrap.wrap(caption, 130)), fontsize=6, color="0.3")
-    figure.savefig(out, dpi=100, metadata={"Software": f"make {record} (model/records.py)"})
+    figure.savefig(out, dpi=100, metadata={"Software": f"make {record} ({script})"})
     pyplot.close(figure)
     size_kb = Path(out).stat().st_size / 1024
     print(f"wrote {out} ({size_kb:.0f} kB)")
@@ -101,7 +101,7 @@ def scurve(figures, path, out):
     low = min(model_threshold, transistor_threshold) - spread
     high = max(model_threshold, transistor_threshold) + spread
     inputs = [low + (high - low) * index / 400 for index in range(401)]
-    pyplot = _pyplot()
+    pyplot = load_pyplot()
     figure, axes = pyplot.subplots(figsize=(5.5, 3.2))
     axes.plot(inputs, [probability_high(x, model_threshold, model_noise) for x in inputs],
               label=f"model, {model_noise:.3f} mV rms")
@@ -112,7 +112,7 @@ def scurve(figures, path, out):
     axes.grid(alpha=0.3)
     axes.legend(loc="upper left")
     figure.tight_layout(rect=(0, 0.07, 1, 1))
-    _save(pyplot, figure, out, caption, "scurve")
+    save(pyplot, figure, out, caption, "scurve")
 
 
 # OFFSET HISTOGRAM
@@ -143,7 +143,7 @@ def histogram(figures, path, out):
     _print("sigma_samples_mv", sigma_samples)
     _print("mean_samples_mv", mean)
 
-    pyplot = _pyplot()
+    pyplot = load_pyplot()
     figure, axes = pyplot.subplots(figsize=(5.5, 3.2))
     axes.hist(thresholds, bins=40, density=True, color="0.7",
               label=f"{SAMPLES} samples, sigma {sigma_samples:.2f} mV")
@@ -157,7 +157,7 @@ def histogram(figures, path, out):
     axes.set_ylim(0, 1.3 * axes.get_ylim()[1])
     axes.legend(loc="upper left")
     figure.tight_layout(rect=(0, 0.07, 1, 1))
-    _save(pyplot, figure, out, caption, "histogram")
+    save(pyplot, figure, out, caption, "histogram")
 
 
 # SUPPLY EDGE SWEEP
@@ -184,7 +184,7 @@ def supply_sweep(figures, path, out):
     print(f"worst: {worst_shift:.4f} mV at the {worst_name} edge")
     _print("shift_mv", abs(worst_shift))
 
-    pyplot = _pyplot()
+    pyplot = load_pyplot()
     figure, (whole, detail) = pyplot.subplots(1, 2, figsize=(6.5, 3.0), gridspec_kw={"width_ratios": [3, 2]})
     for axes in (whole, detail):
         axes.plot(edges, falling, label="falling edge")
@@ -199,7 +199,7 @@ def supply_sweep(figures, path, out):
     detail.set_xlim(max(0.0, supply.phi1a_fall_ns - 0.5), supply.decision_ns + 0.5)
     detail.set_title("phi1a fall, latch_clk rise, decision", fontsize=7)
     figure.tight_layout(rect=(0, 0.07, 1, 1))
-    _save(pyplot, figure, out, caption, "supply_sweep")
+    save(pyplot, figure, out, caption, "supply_sweep")
 
 
 # FIGURES OF A RECORD RUN

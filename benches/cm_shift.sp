@@ -10,6 +10,8 @@ let search_stop = 11e-9
 let search_step = 100e-12
 let shift_ok = 1
 let search_cm = 0.2
+let search_center_mv = 0
+let search_span_mv = 0
 .endc
 .include benches/threshold.inc
 .control
@@ -18,7 +20,10 @@ let threshold_low_mv = threshold_mv
 if search_ok = 1
   echo "threshold_0v20_mv = $&threshold_mv"
 end
+* the common mode moves the threshold by far less than the 1 mV bracket
 let search_cm = 0.35
+let search_center_mv = threshold_low_mv
+let search_span_mv = 1
 .endc
 .include benches/threshold.inc
 .control
@@ -28,6 +33,8 @@ if search_ok = 1
   echo "threshold_0v35_mv = $&threshold_mv"
 end
 let search_cm = 0.5
+let search_center_mv = threshold_low_mv
+let search_span_mv = 1
 .endc
 .include benches/threshold.inc
 .control

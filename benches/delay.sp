@@ -13,6 +13,8 @@ let vdd_value = @vsupply[dc]
 let vdd_half = vdd_value / 2
 let delays = vector(4)
 let hysteresis = vector(2)
+let delay_center_mv = 0
+let delay_span_mv = 0
 let delay_cm = 0.2
 let delay_slot = 0
 .endc

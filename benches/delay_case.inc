@@ -1,18 +1,27 @@
 * DELAY AT ONE COMMON MODE
-* Caller sets delay_cm (V) and delay_slot (0 or 1); fills delays[2 * slot], delays[2 * slot + 1],
-* hysteresis[slot] and clears delay_ok on any failure. Each measured cycle follows a 300 mV cycle
+* Caller sets delay_cm (V), delay_slot (0 or 1) and the first search's delay_center_mv and
+* delay_span_mv; fills delays[2 * slot], delays[2 * slot + 1], hysteresis[slot] and clears delay_ok
+* on any failure. Each measured cycle follows a 300 mV cycle
 * of the other sign, so overload memory counts against the delay.
 .control
 alterparam q_start=0
 reset
 let search_cm = delay_cm
+let search_center_mv = delay_center_mv
+let search_span_mv = delay_span_mv
 .endc
 .include benches/threshold.inc
 .control
 let delay_ok = delay_ok * search_ok
 let rising_mv = threshold_mv
+
+* The later searches lie within the hysteresis and the common-mode shift of the first
+let delay_center_mv = rising_mv
+let delay_span_mv = 1
 alterparam q_start=1
 reset
+let search_center_mv = delay_center_mv
+let search_span_mv = delay_span_mv
 .endc
 .include benches/threshold.inc
 .control

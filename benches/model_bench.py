@@ -69,7 +69,8 @@ def deck_text(header, netlist, searches, record=False):
     deck.append(".include benches/model_blocks.inc")
     if searches:
         deck += control(["set search_p = vinp", "set search_n = vinn",
-                         "let search_stop = 11e-9", "let search_step = 100e-12"])
+                         "let search_stop = 11e-9", "let search_step = 100e-12",
+                         "let search_center_mv = 0", "let search_span_mv = 0"])
         for common_mode in COMMON_MODES_V:
             deck += searched_latch("", common_mode)
     if searches and record:

@@ -9,6 +9,8 @@ set search_n = vinn
 let search_cm = 0.35
 let search_stop = 11e-9
 let search_step = 100e-12
+let search_center_mv = 0
+let search_span_mv = 0
 .endc
 .include benches/threshold.inc
 .control

@@ -9,6 +9,8 @@ set search_n = vinn
 let search_cm = 0.35
 let search_stop = 11e-9
 let search_step = 50e-12
+let search_center_mv = 0
+let search_span_mv = 0
 let shift_ok = 1
 
 * INSTANTS OF THE QUIET DECISION
@@ -38,9 +40,13 @@ let shift_ok = shift_ok * search_ok
 let quiet_mv = threshold_mv
 let shifts = vector(4)
 
+* Each edge moves the threshold by far less than the 1 mV bracket around the quiet one
+
 * EDGE AT THE PHI1A FALL, FALLING
 let edge_start = edge_times[0] - 50e-12
 alter vsupply_step pulse = [ 0.03 (-0.03) $&edge_start 100p 100p 1 2 ]
+let search_center_mv = quiet_mv
+let search_span_mv = 1
 .endc
 .include benches/threshold.inc
 .control
@@ -50,6 +56,8 @@ let shifts[0] = threshold_mv - quiet_mv
 * EDGE AT THE PHI2 RISE, RISING
 let edge_start = edge_times[1] - 50e-12
 alter vsupply_step pulse = [ (-0.03) 0.03 $&edge_start 100p 100p 1 2 ]
+let search_center_mv = quiet_mv
+let search_span_mv = 1
 .endc
 .include benches/threshold.inc
 .control
@@ -59,6 +67,8 @@ let shifts[1] = threshold_mv - quiet_mv
 * EDGE AT THE LATCH_CLK RISE, FALLING
 let edge_start = edge_times[2] - 50e-12
 alter vsupply_step pulse = [ 0.03 (-0.03) $&edge_start 100p 100p 1 2 ]
+let search_center_mv = quiet_mv
+let search_span_mv = 1
 .endc
 .include benches/threshold.inc
 .control
@@ -68,6 +78,8 @@ let shifts[2] = threshold_mv - quiet_mv
 * EDGE 0.3 NS INTO REGENERATION, RISING
 let edge_start = edge_times[3] - 50e-12
 alter vsupply_step pulse = [ (-0.03) 0.03 $&edge_start 100p 100p 1 2 ]
+let search_center_mv = quiet_mv
+let search_span_mv = 1
 .endc
 .include benches/threshold.inc
 .control

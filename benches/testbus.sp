@@ -11,6 +11,8 @@ set search_n = vinn
 let search_cm = 0.35
 let search_stop = 61e-9
 let search_step = 100e-12
+let search_center_mv = 0
+let search_span_mv = 0
 .endc
 .include benches/threshold.inc
 .control
@@ -22,6 +24,8 @@ alter vsel_chan pwl = [ 0 0 ]
 alter vsel_bus pwl = [ 0 $&vdd_value ]
 set search_p = vtbp
 set search_n = vtbn
+let search_center_mv = channel_mv
+let search_span_mv = 1
 .endc
 .include benches/threshold.inc
 .control

@@ -8,7 +8,9 @@
 * Faults for the output checks, in a window from 1.4 to 2.8 ns after the clk fall: in a cycle
 * that keeps its decision q moves standin_glitch_q * vdd towards mid-supply (qb standin_glitch_qb),
 * and in a cycle that changes it both outputs return to the old level when standin_bounce is 1.
-* With standin_toggle at 1 the decision ignores the input and flips every cycle.
+* With standin_toggle at 1 the decision ignores the input and flips every cycle. outp and outn
+* follow the held input as tests/cases/standin_strongarm.spice describes.
+.include tests/cases/standin_strongarm.spice
 .subckt comparator vdd vss inp inn tbp tbn clk ibias sel_chan sel_bus q qb
 .model track_switch sw vt=0.6 vh=0.05 ron=1 roff=1e15
 * The state switch closes after the input is held and opens before it tracks again
@@ -40,6 +42,10 @@ sinit init_level state init_gate vss track_switch
 bcopy state_copy vss v = v(state)
 sold state_copy state_old clk vss track_switch
 cold state_old vss 1p
+
+* STRONGARM OUTPUTS
+bdecision decision vss v = v(held) - v(supply_term)
+xstrongarm latch_clk decision outp outn vdd vss standin_strongarm
 
 * GLITCH WINDOW
 * An RC on latch_clk crosses 0.5 vdd after 1.39 ns and 0.75 vdd after 2.77 ns

@@ -2,7 +2,9 @@
 * It holds inp - inn when clk falls. standin_rise_delay (or standin_fall_delay) after latch_clk
 * rises, q takes the decision against standin_threshold + standin_hysteresis / 2 when q was 0, or
 * standin_threshold - standin_hysteresis / 2 when q was 1, and holds it through the next track
-* phase. q starts at q_start.
+* phase. q starts at q_start. outp and outn follow the held input as
+* tests/cases/standin_strongarm.spice describes.
+.include tests/cases/standin_strongarm.spice
 .subckt comparator vdd vss inp inn tbp tbn clk ibias sel_chan sel_bus q qb
 .model track_switch sw vt=0.6 vh=0.05 ron=1 roff=1e15
 
@@ -15,6 +17,10 @@ cold state_old vss 1p
 
 * DECISION
 bdecide decide vss v = v(vdd) * 0.5 * (1 + tanh((v(held) + standin_hysteresis * (v(state_old) / v(vdd) - 0.5)) / 1e-8))
+
+* STRONGARM OUTPUTS
+bdecision decision vss v = v(held) + standin_hysteresis * (v(state_old) / v(vdd) - 0.5)
+xstrongarm latch_clk decision outp outn vdd vss standin_strongarm
 
 * CLOCKS
 blatch latch_clk vss v = v(vdd) - v(clk)

@@ -116,3 +116,10 @@ $(RECORD_VENV)/matplotlib:
 	$(PYTHON) -m venv $(RECORD_VENV)
 	$(RECORD_PYTHON) -m pip install -q matplotlib
 	touch $@
+
+# INPUT KICKBACK
+# Outside CI: typical, nominal, extracted core. The figures are in the run's log under build/kickback.
+.PHONY: kickback
+
+kickback: layout
+	$(SIGNOFF) sim signoff/comparator.toml kickback --corner typical --out build/kickback

@@ -99,6 +99,49 @@ mismatch draws, and we have not separated the edge's own capacitive kick into th
 and the regenerating latch from the rest, but the static terms alone cannot account for the
 transistors' figure. The model is not used for any row.
 
+## Input kickback
+
+The channel source sees the sampler switch through inp and inn. When phi1 falls, S1a's channel
+charge and the phi1_chan swing through its gate overlap land on the pin behind the 1 kOhm source.
+When tracking starts, S1a takes that charge back and S2 returns the top plates to vcm. After an
+overload, that return pulls the held difference back through the capacitors. phi2 (S3 and the
+dummies) and latch_clk (the StrongARM, through the preamp and the plates) reach the pins only
+through the open S1a.
+
+We run the bench kickback with `make kickback` at typical, nominal (no mismatch), with the extracted
+core, at 0.2, 0.35 and 0.5 V common mode. Each run holds -300 mV in its first period, moves the
+input to +2 mV during that hold, and holds +2 mV in the second period. The edges are read from the
+circuit's own phases. Each window opens 0.2 ns before the first phase of its edge crosses mid-supply
+and closes where the next window opens, except that the latch_clk window closes 5 ns after its edge.
+The charge is the integral of the current through each 1 kOhm resistor over the window, positive
+from the source into the pin, given as common mode (Qp + Qn)/2 and differential Qp - Qn. Every
+figure is the worst of the three common modes, and each common mode's own figures are in the run's
+log.
+
+| Edge | Phases in the window | +2 mV, common | +2 mV, differential | -300 mV, common | -300 mV, differential |
+|---|---|---|---|---|---|
+| clk fall | phi1a, then phi1 fall | 28.4 fC | -0.09 fC | 29.7 fC | 8.4 fC |
+| phi2 rise | phi2 rises | -0.34 fC | 0.02 fC | -0.29 fC | 0.62 fC |
+| latch_clk rise | latch_clk rises | -0.0004 fC | 0.00003 fC | -0.002 fC | -0.003 fC |
+| Start of tracking | latch_clk and phi2 fall, then phi1 and phi1a rise | -28.9 fC | 0.75 fC | -34.5 fC | 139 fC |
+
+The -300 mV columns are the period that holds -300 mV, and the start of tracking that follows it
+with the input already at +2 mV. The peak disturbance is the largest distance of (inp + inn)/2 from
+its source value, and of inp - inn from the source difference, in any window.
+
+| Peak disturbance | +2 mV | -300 mV |
+|---|---|---|
+| Common mode | 305 mV at the clk fall | 285 mV at the clk fall |
+| Differential | 2.2 mV at the clk fall | 153 mV at the clk fall, 93 mV at the start of tracking |
+
+The clk fall dominates. S1a's channel charge and the phi1 edge pull each pin down, and the source
+supplies about 28 fC to restore it (most at 0.2 V, where the switch has the most gate drive), which
+the pin gives back when tracking starts. The pin carries nothing but its own wiring and junctions
+behind the 1 kOhm, so it falls by about 0.3 V for some 50 ps. A capacitance at the amplifier's
+output would lower that peak but not the charge. After an overload, S2's reset draws 139 fC of
+difference when tracking starts, and the unequal gate drive of the two S1a switches adds 8 fC at the
+clk fall. The run takes 75 to 82 s on one core.
+
 ## Curves
 
 Each curve is committed with the command that draws it. `make records` draws all of them except

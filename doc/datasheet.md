@@ -137,10 +137,12 @@ its source value, and of inp - inn from the source difference, in any window.
 The clk fall dominates. S1a's channel charge and the phi1 edge pull each pin down, and the source
 supplies about 28 fC to restore it (most at 0.2 V, where the switch has the most gate drive), which
 the pin gives back when tracking starts. The pin carries nothing but its own wiring and junctions
-behind the 1 kOhm, so it falls by about 0.3 V for some 50 ps. A capacitance at the amplifier's
-output would lower that peak but not the charge. After an overload, S2's reset draws 139 fC of
-difference when tracking starts, and the unequal gate drive of the two S1a switches adds 8 fC at the
-clk fall. The run takes 75 to 82 s on one core.
+behind the 1 kOhm, so it falls by about 0.3 V for some 50 ps. At 0.2 V common mode the pin that
+holds 0.05 V in the -300 mV period dips to -0.23 V, which forward-biases the junctions at the pin by
+a quarter volt for that time. A capacitance at the amplifier's output would lower that peak but not
+the charge. After an overload, S2's reset draws 139 fC of difference when tracking starts, and the
+unequal gate drive of the two S1a switches adds 8 fC at the clk fall. The run takes 75 to 82 s on
+one core.
 
 ## Curves
 

@@ -1,14 +1,21 @@
 import math
 from pathlib import Path
 
+import pytest
+
 from deck import run_bench
 
 STANDIN = Path(__file__).resolve().parent / "cases" / "standin_noise.spice"
 KT = 1.380649e-23 * 300.15
 
 
+# The bench takes the latch's PMOS threshold from a kit device, so every run loads the kit's models
+def run_noise(params=None, **options):
+    return run_bench("noise", STANDIN, params, kit_models=True, **options)
+
+
 def test_noise_refers_both_parts_to_the_input():
-    figures, log = run_bench("noise", STANDIN)
+    figures, log = run_noise()
     assert "noise_mv" in figures, log[-3000:]
     sampled = 1000 * math.sqrt(2 * KT / 800e-15) / 0.75
     hold = 1000 * math.sqrt(KT / 75e-15)
@@ -20,14 +27,14 @@ def test_noise_refers_both_parts_to_the_input():
 
 
 def test_noise_prints_nothing_when_the_pair_carries_no_current():
-    figures, log = run_bench("noise", STANDIN, {"standin_mid": 1.15})
+    figures, log = run_noise({"standin_mid": 1.15})
     assert "noise_mv" not in figures
     assert "does not carry its current" in log
 
 
 def test_latch_share_is_the_integration_of_its_input_density():
     resistance = 1e3
-    figures, log = run_bench("noise", STANDIN, {"standin_latch_r": resistance})
+    figures, log = run_noise({"standin_latch_r": resistance})
     assert "noise_mv" in figures, log[-3000:]
     threshold = figures["latch_threshold_v"]
     assert 0.2 < threshold < 0.6
@@ -41,13 +48,18 @@ def test_latch_share_is_the_integration_of_its_input_density():
 
 
 def test_noise_prints_nothing_without_an_operating_point():
-    figures, log = run_bench("noise", STANDIN, {"standin_unsolvable": 1}, timeout=300, strict=False)
+    figures, log = run_noise({"standin_unsolvable": 1}, timeout=300, strict=False)
     assert "noise_mv" not in figures
     assert "Transient op started" not in log
     assert "found no operating point" in log
 
 
 def test_noise_prints_nothing_when_the_latch_never_falls():
-    figures, log = run_bench("noise", STANDIN, {"standin_latch_current": 0}, strict=False)
+    figures, log = run_noise({"standin_latch_current": 0}, strict=False)
     assert "noise_mv" not in figures
     assert "no output fall" in log
+
+
+def test_kit_device_without_the_kit_models_fails():
+    with pytest.raises(RuntimeError, match="unknown subckt"):
+        run_bench("noise", STANDIN)

@@ -48,6 +48,13 @@ def run(path, *options):
                           capture_output=True, text=True, timeout=120)
 
 
+# In the test's own process, to avoid starting Python and KLayout again for every case
+def check(capsys, path, *options):
+    code = rules.main([str(path), *options])
+    output = capsys.readouterr()
+    return code, output.out, output.err
+
+
 def pair(layer, width, space, run_length, neighbour=0.2):
     return [(METAL[layer], (0, 0, run_length, width)),
             (METAL[layer], (0, width + space, run_length, width + space + neighbour))]
@@ -95,11 +102,11 @@ def test_ring_tie_does_not_reach_its_centre(tmp_path):
 
 
 @pytest.mark.parametrize("right, left", [(21, 23), (23, 21)])
-def test_latchup_worst_is_the_farthest(tmp_path, right, left):
+def test_latchup_worst_is_the_farthest(tmp_path, capsys, right, left):
     areas = [(ACTIV, (right - 1, 0, right, 1)), (ACTIV, (-1 - left, 0, -left, 1))]
-    result = run(draw(tmp_path, TIE + ANCHOR_METAL + areas))
-    assert result.returncode == 1, result.stderr
-    assert result.stdout.startswith("LU.b violations = 2, worst LU.b Activ 23.0")
+    code, out, err = check(capsys, draw(tmp_path, TIE + ANCHOR_METAL + areas))
+    assert code == 1, err
+    assert out.startswith("LU.b violations = 2, worst LU.b Activ 23.0")
 
 
 # WIDE-METAL SPACING
@@ -160,12 +167,12 @@ def test_gap_between_two_wide_lines_counts_once(tmp_path, layer, width, space, r
 
 
 @pytest.mark.parametrize("first, second", [(0.20, 0.21), (0.21, 0.20)])
-def test_wide_metal_worst_is_the_smallest_space(tmp_path, first, second):
+def test_wide_metal_worst_is_the_smallest_space(tmp_path, capsys, first, second):
     shapes = pair("Metal1", 0.35, first, 2) + [(layer, (x1, y1 + 5, x2, y2 + 5))
                                                for layer, (x1, y1, x2, y2) in pair("Metal1", 0.35, second, 2)]
-    result = run(draw(tmp_path, ANCHOR_TIE + shapes))
-    assert result.returncode == 1, result.stderr
-    summary = result.stdout.splitlines()[1]
+    code, out, err = check(capsys, draw(tmp_path, ANCHOR_TIE + shapes))
+    assert code == 1, err
+    summary = out.splitlines()[1]
     offset = 0 if first < second else 5
     assert summary.startswith("wide_metal violations = 2, worst M1.e Metal1 space 0.200 um")
     assert summary.endswith(f"box 0.000 {0.35 + offset:.3f} 2.000 {0.55 + offset:.3f} um")
@@ -198,20 +205,27 @@ def unusable_inputs(tmp_path):
             draw(tmp_path, TIE + ANCHOR_METAL, "two_tops.gds", extra_top=True)]
 
 
-def test_unreadable_inputs_fail(tmp_path):
+def test_unreadable_inputs_fail(tmp_path, capsys):
     no_cells = tmp_path / "no_cells.gds"
     db.Layout().write(str(no_cells))
     for path in unusable_inputs(tmp_path) + [no_cells]:
-        result = run(path)
-        assert result.returncode == 2, path.name
-        assert "violations" not in result.stdout, path.name
-        assert result.stderr.startswith("error: "), path.name
+        code, out, err = check(capsys, path)
+        assert code == 2, path.name
+        assert "violations" not in out, path.name
+        assert err.startswith("error: "), path.name
 
 
-def test_cell_option_picks_among_top_cells(tmp_path):
+def test_unreadable_input_exits_two(tmp_path):
+    result = run(tmp_path / "missing.gds")
+    assert result.returncode == 2
+    assert "violations" not in result.stdout
+    assert result.stderr.startswith("error: ")
+
+
+def test_cell_option_picks_among_top_cells(tmp_path, capsys):
     path = draw(tmp_path, TIE + ANCHOR_METAL, extra_top=True)
-    assert run(path, "--cell", "TOP").returncode == 0
-    assert run(path, "--cell", "OTHER").returncode == 2
+    assert check(capsys, path, "--cell", "TOP")[0] == 0
+    assert check(capsys, path, "--cell", "OTHER")[0] == 2
     assert run(path, "--cell", "NONE").returncode == 2
 
 

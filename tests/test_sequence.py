@@ -6,6 +6,7 @@ from deck import run_bench
 
 CASES = Path(__file__).resolve().parent / "cases"
 STANDIN = CASES / "standin_comparator.spice"
+CONTROL = CASES / "standin_control.spice"
 
 
 def test_ideal_comparator_makes_no_error():
@@ -24,8 +25,10 @@ def test_offset_beyond_the_overdrive_misses_one_sign(threshold_mv, wrong):
     assert len(missed) == 4 and all(f"input {wrong}" in line for line in missed), missed
 
 
+# The one run of cmp_ctrl's own netlist, which needs the kit's standard cells and models
+@pytest.mark.long
 def test_long_run_counts_every_judged_cycle():
-    figures, log = run_bench("function_long", STANDIN)
+    figures, log = run_bench("function_long", STANDIN, kit_cells=True)
     assert figures.get("errors") == 0, log[-2000:]
     assert figures.get("decisions") == 29
     assert figures.get("control_errors") == 0
@@ -65,8 +68,9 @@ def test_output_that_crosses_mid_supply_twice_is_wrong():
 # cycles before it already decide its +2 mV. The glitch scales with the square wave's supply, so
 # the largest is 20% of 1.23 V, which is 20.5% of the nominal 1.2 V.
 def test_long_run_counts_a_glitch_on_both_paths():
-    figures, log = run_bench("function_long", STANDIN, {"standin_glitch_qb": 0.2})
+    figures, log = run_bench("function_long", STANDIN, {"standin_glitch_qb": 0.2}, control=CONTROL)
     assert figures.get("decisions") == 29, log[-2000:]
+    assert figures.get("control_errors") == 0
     assert figures.get("errors") == 13
     assert abs(figures.get("excursion_pct") - 20.5) < 0.1
 

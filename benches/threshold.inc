@@ -28,6 +28,7 @@ let search_floor = 0.8 * search_vdd
 let search_tolerance = 4e-6
 let search_grid = 1e-6
 let search_least_step = 2e-6
+let search_noise = 8e-6
 let search_interior_limit = 20
 if search_span_mv > 0
   let search_lo = (search_center_mv - search_span_mv) / 1000
@@ -147,6 +148,11 @@ while search_stage < 4
       meas tran search_cross when search_forced=$&search_level rise=1 from=$&search_latch_now
       let search_value = 0
       meas tran search_value find search_gap at=$&search_cross
+      * a crossing short of the level is the forced one, read at the cap itself
+      if abs(search_value) < 0.99 * search_level
+        let search_cross = search_cap
+        meas tran search_value find search_gap at=$&search_cap
+      end
       let search_m = search_value * exp(-(search_cross - search_latch_now) / search_base_now)
       set search_m_value = "$&search_m"
       set search_measured = "1"
@@ -238,9 +244,13 @@ while search_stage < 4
       let search_first_trial = search_trial
       let search_first_m = search_m
     end
-    * a value outside the ends' values means the measure is not monotonic
-    let search_slack = 1e-6 * (search_m_hi - search_m_lo)
-    if search_m > search_m_hi + search_slack | search_m < search_m_lo - search_slack
+    * A value well outside the ends' values means the measure is not monotonic. The slack is a
+    * quarter of the end's value plus 8 uV at the bracket's slope, because the decision time of
+    * neighbouring runs scatters by a few picoseconds.
+    let search_slope = (search_m_hi - search_m_lo) / (search_hi - search_lo)
+    let search_slack_hi = 0.25 * search_m_hi + search_noise * search_slope
+    let search_slack_lo = 0.25 * abs(search_m_lo) + search_noise * search_slope
+    if search_m > search_m_hi + search_slack_hi | search_m < search_m_lo - search_slack_lo
       echo "search: the measure at $&search_trial V lies outside its bracket's values, not monotonic"
       let search_ok = 0
       break

@@ -11,7 +11,7 @@ CROSSING_CORNERS := slow_cold fast_hot_low fast_hot_high slow_hot_bcs fast_cold_
 CROSSING_BENCHES := block_phase_gen block_sampler block_preamp block_strongarm function
 CROSSING_LOGS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner).$(bench).log))
 
-.PHONY: test unit layout netlist rules signoff logic flow demo crossings picture
+.PHONY: test unit layout netlist rules signoff logic flow demo crossings picture operating_point
 
 test: unit layout rules signoff
 
@@ -65,6 +65,15 @@ build/crossings/%.log:
 	@echo "== $(SIGNOFF) sim $(CROSSINGS) $(lastword $(subst ., ,$*)) --corner $(firstword $(subst ., ,$*))"
 	@$(SIGNOFF) sim $(CROSSINGS) $(lastword $(subst ., ,$*)) --corner $(firstword $(subst ., ,$*)) -j 1 \
 		--out build/crossings/$* > $@.part 2>&1; echo "exit $$?" >> $@.part; mv $@.part $@
+
+# Starting guesses of the search benches' operating points, from mismatch sample 1 of the offset
+# bench at typical. Rerun when a circuit or the layout changes; a stale guess only costs time.
+OPERATING_POINT_LOG := build/operating_point/spec/offset/typical_sample_1/run.log
+
+operating_point: layout netlist
+	$(SIGNOFF) sim signoff/comparator.toml offset --corner typical --samples 2 -j 2 --out build/operating_point
+	$(PYTHON) benches/operating_point.py $(OPERATING_POINT_LOG) --out benches/operating_point.spice \
+		--source "the last operating point of the offset bench at typical, mismatch sample 1, extracted core"
 
 # The layout picture in doc/, drawn from the built GDS
 picture: layout

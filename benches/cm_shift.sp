@@ -1,5 +1,6 @@
 cm_shift: threshold at 0.2, 0.35 and 0.5 V input common mode
 .include benches/fixture.spice
+.include benches/operating_point.spice
 .include benches/selects.spice
 .include circuits/comparator_core.spice
 .include circuits/comparator.spice

@@ -1,5 +1,6 @@
 delay: latch clock to q at 2 mV beyond the threshold, from both latch states
 .include benches/fixture.spice
+.include benches/operating_point.spice
 .include benches/selects.spice
 .include circuits/comparator_core.spice
 .include circuits/comparator.spice

@@ -1,5 +1,6 @@
 delay_curve: latch clock to q against overdrive beyond the rising threshold, at 0.35 V
 .include benches/fixture.spice
+.include benches/operating_point.spice
 .include benches/selects.spice
 .include circuits/comparator_core.spice
 .include circuits/comparator.spice

@@ -1,5 +1,6 @@
 supply: threshold under 60 mVpp supply edges at four instants of the decision
 .include benches/fixture.spice
+.include benches/operating_point.spice
 .include benches/selects.spice
 .include circuits/comparator_core.spice
 .include circuits/comparator.spice

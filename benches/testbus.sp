@@ -1,5 +1,6 @@
 testbus: threshold through the channel and through the test bus, same sample
 .include benches/fixture.spice
+.include benches/operating_point.spice
 .include benches/selects.spice
 .include circuits/comparator_core.spice
 .include circuits/comparator.spice

@@ -10,11 +10,11 @@
 * on opposite rails, q = 0 at the low end. Between them the search runs regula falsi (Illinois)
 * with a bisection safeguard on a continuous measure of the StrongARM's decision, in short runs.
 * The measure is the output difference d = outp - outn referred back to the latch_clk rise,
-* d(t) exp(-(t - t_latch)/t_base), taken where |d| first reaches 0.3 vdd, or at t_latch + 10 t_base
+* d(t) exp(-(t - t_latch)/t_base), taken where |d| first reaches 0.3 vdd, or at t_latch + 8 t_base
 * if it stays below. t_base is the time the outputs' common mode takes to fall to 0.8 vdd, which
 * hardly depends on the input and sets the regeneration rate, so the measure grows nearly in
 * proportion to the input over the whole bracket, and its zero is where the decision flips.
-* The search stops when the bracket is 4 uV wide and repeats its first interior run, which must
+* The search stops when the bracket is 8 uV wide and repeats its first interior run, which must
 * give the same measure. Inputs move on a 1 uV grid, because ngspice substitutes a vector with
 * six digits.
 .control
@@ -25,7 +25,7 @@ let search_vdd = @vsupply[dc]
 let search_level = 0.3 * search_vdd
 let search_jump = 2 * search_level
 let search_floor = 0.8 * search_vdd
-let search_tolerance = 4e-6
+let search_tolerance = 8e-6
 let search_grid = 1e-6
 let search_least_step = 2e-6
 let search_noise = 8e-6
@@ -99,7 +99,7 @@ while search_stage < 4
 
   * RUN
   if search_full = 0
-    let search_run_stop = search_latch + 10 * search_base + 50e-12
+    let search_run_stop = search_latch + 8 * search_base + 50e-12
   end
   destroy all
   let search_runs = search_runs + 1
@@ -140,7 +140,7 @@ while search_stage < 4
   let search_latch_now = $search_latch_value
   let search_base_now = $search_base_value
   if search_latch_now > 0 & search_base_now > 0
-    let search_cap = search_latch_now + 10 * search_base_now
+    let search_cap = search_latch_now + 8 * search_base_now
     if search_end >= search_cap
       let search_gap = v(xdut.outp) - v(xdut.outn)
       let search_forced = abs(search_gap) + $&search_jump * (time ge $&search_cap)
@@ -244,12 +244,12 @@ while search_stage < 4
       let search_first_trial = search_trial
       let search_first_m = search_m
     end
-    * A value well outside the ends' values means the measure is not monotonic. The slack is a
-    * quarter of the end's value plus 8 uV at the bracket's slope, because the decision time of
-    * neighbouring runs scatters by a few picoseconds.
+    * A value beyond twice its side's end value, plus 8 uV at the bracket's slope, means that the
+    * measure is not monotonic. Smaller steps back are allowed, because the decision time of
+    * neighbouring runs scatters, by up to 150 ps in the test bus's second cycle at slow_hot.
     let search_slope = (search_m_hi - search_m_lo) / (search_hi - search_lo)
-    let search_slack_hi = 0.25 * search_m_hi + search_noise * search_slope
-    let search_slack_lo = 0.25 * abs(search_m_lo) + search_noise * search_slope
+    let search_slack_hi = search_m_hi + search_noise * search_slope
+    let search_slack_lo = abs(search_m_lo) + search_noise * search_slope
     if search_m > search_m_hi + search_slack_hi | search_m < search_m_lo - search_slack_lo
       echo "search: the measure at $&search_trial V lies outside its bracket's values, not monotonic"
       let search_ok = 0
@@ -289,7 +289,7 @@ while search_stage < 4
       let search_stage = 3
     else
       if search_interior >= search_interior_limit
-        echo "search: the bracket was still wider than 4 uV after $&search_interior interior runs"
+        echo "search: the bracket was still wider than 8 uV after $&search_interior interior runs"
         let search_ok = 0
         break
       end

@@ -73,7 +73,8 @@ picture: layout
 
 # MODEL RECORDS
 # Outside CI. The figures come from mismatch sample 1 of the model bench at typical, with its supply
-# runs, and from the noise bench at typical and 125 C. MODEL_FIGURES can name another JSON.
+# runs, from the supply bench on the same sample, and from the noise bench at typical and 125 C.
+# MODEL_FIGURES can name another JSON.
 RECORD_DIR := build/records
 MODEL_FIGURES ?= $(RECORD_DIR)/model_figures.json
 RECORD_VENV := build/venv
@@ -95,11 +96,15 @@ curves: $(RECORD_VENV)/matplotlib $(RECORD_DIR)/delay_curve.log $(MODEL_FIGURES)
 		$(RECORD_DIR)/model/spec/model/typical_sample_1/model_figures.json \
 		$(RECORD_DIR)/model/spec/model/typical_sample_2/model_figures.json
 
+# The supply bench's sample 1 draws the same devices as the model bench's, which the merge checks
 $(RECORD_DIR)/model_figures.json: | layout netlist
-	MODEL_RECORD=1 $(SIGNOFF) sim signoff/comparator.toml model --corner typical --samples 2 --out $(RECORD_DIR)/model
+	MODEL_RECORD=1 $(SIGNOFF) sim signoff/comparator.toml model --corner typical --samples 2 -j 2 \
+		--out $(RECORD_DIR)/model
+	$(SIGNOFF) sim signoff/comparator.toml supply --corner typical --samples 1 --out $(RECORD_DIR)/supply
 	$(SIGNOFF) sim signoff/comparator.toml noise --corner typical --at temp=125 --out $(RECORD_DIR)/noise
 	$(PYTHON) -m model.records figures --temp 125 --out $@ \
 		--model $(RECORD_DIR)/model/spec/model/typical_sample_1/model_figures.json \
+		--supply-log $(RECORD_DIR)/supply/spec/supply/typical_sample_1/run.log \
 		--noise-log $(RECORD_DIR)/noise/spec/noise/typical_temp_125.0/run.log
 
 scurve: $(RECORD_VENV)/matplotlib $(MODEL_FIGURES)

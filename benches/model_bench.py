@@ -1,27 +1,80 @@
 import json
-import math
 import os
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.comparator import Figures, agreement_error_mv, systematic_offset_mv, threshold_mv  # noqa: E402
+from model.comparator import (  # noqa: E402
+    PHASE_DIRECTIONS,
+    PHASES,
+    Figures,
+    agreement_errors_mv,
+    threshold_mv,
+    worst_systematic_offset_mv,
+)
 
-COMMON_MODES_V = (0.2, 0.35, 0.5)
-LATCH_COMMON_MODE_V = 0.35
+FIT_COMMON_MODES_V = (0.2, 0.5)
+COMPARED_COMMON_MODES_V = (0.25, 0.35, 0.45)
+LATCH_COMMON_MODE_V = 0.2  # a fit point, where the first search runs
+SUPPLY_COMMON_MODE_V = 0.35  # the supply bench's, for the record runs
 SWING_V = 0.005
+NARROW_SPAN_MV = 1.0  # searches after the first, around its threshold
 CAPACITANCE_FF = 600.0  # four 150 fF units a side
 OSDI = ("psp103.osdi", "r3_cmc.osdi", "mosvar.osdi")
+BLOCK_STOP_S = 7e-9
+
+# SUPPLY RECORD
+# Pairs of runs just below and above the threshold at the supply bench's common mode, quiet, with
+# the supply raised, and with each of the supply bench's edges
+RAISE_V = 0.03
+EDGE_V = 0.03
+EDGE_LEAD_S = 50e-12  # the edge starts this much before its instant, as in the supply bench
+REGENERATION_DELAY_S = 0.3e-9
+PAIR_HALF_V = 0.25e-3
+PAIR_STOP_S = 9e-9
+OUTPUT_OFFSETS_S = (0.2e-9, 0.4e-9, 0.6e-9, 0.8e-9, 1.0e-9, 1.2e-9, 1.4e-9, 1.6e-9)
+EARLIEST_OUTPUT_S = 0.6e-9  # after the last edge has settled
+OUTPUT_LIMIT_V = 0.1  # outp - outn still grows linearly with the latch input below this
+PAIR_TAGS = ("quiet", "raised") + tuple(f"edge_{phase}" for phase in PHASES)
 
 NUMBER = r"([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
-RAISE_V = 0.03  # supply step of the record runs
-POINT = re.compile(rf"^record (point|latch|raised|raised_latch) cm {NUMBER} vd {NUMBER} top {NUMBER} "
-                   rf"pre {NUMBER} latch {NUMBER} phi1a {NUMBER} clock {NUMBER}$")
-THRESHOLD = re.compile(rf"^record (threshold|raised_threshold) cm {NUMBER} mv {NUMBER}$")
+POINT = re.compile(rf"^record (\w+) cm {NUMBER} vd {NUMBER} top {NUMBER} pre {NUMBER} bottom {NUMBER} "
+                   rf"latch {NUMBER} phi1a {NUMBER} phi2 {NUMBER} clock {NUMBER}"
+                   rf"(?: out((?: {NUMBER[1:-1]})+))?$")
+THRESHOLD = re.compile(rf"^record threshold cm {NUMBER} mv {NUMBER}$")
+EDGE = re.compile(rf"^record edge ({'|'.join(PHASES)}) start {NUMBER}$")
+
+
+@dataclass(frozen=True)
+class BlockRun:
+    common_mode_v: float
+    input_v: float
+    top_v: float  # tp - tn at the latch_clk rise
+    pre_v: float  # pre_p - pre_n at the latch_clk rise
+    bottom_v: float  # (bp + bn) / 2 at the latch_clk rise
+    latch_s: float
+    phi1a_s: float
+    phi2_s: float
+    clock_s: float
+    outputs_v: tuple  # outp - outn at OUTPUT_OFFSETS_S after the latch_clk rise, record runs only
+
+
+@dataclass
+class Runs:
+    points: dict  # (cm, vd): BlockRun
+    thresholds: dict  # cm: mV
+    latch: BlockRun | None
+    pairs: dict  # tag: [BlockRun, BlockRun], low input first
+    edges: dict  # phase: start of the edge, s
+
+
+def _key(value):
+    return round(value, 6)
 
 
 def vector(name, values):
@@ -35,164 +88,320 @@ def control(lines):
     return [".control", *lines, ".endc"]
 
 
-def searched_latch(tag, common_mode):
-    """Search at one common mode, then the block run at the threshold found."""
-    lines = control([f"let search_cm = {common_mode!r}"])
-    lines.append(".include benches/threshold.inc")
-    lines += control(["if search_ok = 1",
-                      f'  echo "record {tag}threshold cm {common_mode!r} mv $&threshold_mv"',
-                      "end"])
-    if common_mode == LATCH_COMMON_MODE_V:
-        lines += control(["let model_latch_vd = threshold_mv / 1000",
-                          f"set model_tag = {tag}latch", *vector("model_cm", (common_mode,)),
-                          "let model_vd = vector(1)", "let model_vd[0] = model_latch_vd"])
-        lines.append(".include benches/model_blocks.inc")
-    return lines
+def blocks(tag, common_modes, inputs=None, outputs=False):
+    """Block runs; inputs are values or the names of vectors already set."""
+    lines = [f"set model_tag = {tag}", *vector("model_cm", common_modes)]
+    if inputs is not None:
+        lines += vector("model_vd", inputs)
+    lines += [f"let model_outputs = {int(outputs)}", f"let model_stop = {PAIR_STOP_S if outputs else BLOCK_STOP_S!r}"]
+    return control(lines) + [".include benches/model_blocks.inc"]
+
+
+def search(common_mode, center=None):
+    """A search at one common mode, from +-25 mV or from a narrow bracket about a vector's value."""
+    lines = [f"let search_cm = {common_mode!r}"]
+    if center is None:
+        lines += ["let search_center_mv = 0", "let search_span_mv = 0"]
+    else:
+        lines += [f"let search_center_mv = {center}", f"let search_span_mv = {NARROW_SPAN_MV!r}"]
+    deck = control(lines)
+    deck.append(".include benches/threshold.inc")
+    deck += control(["if search_ok = 1",
+                     f'  echo "record threshold cm {common_mode!r} mv $&threshold_mv"',
+                     "end"])
+    return deck
+
+
+def supply_runs():
+    """The record's pairs at the supply bench's common mode, about the threshold found there."""
+    deck = control([f"let model_pair_low = model_supply_mv / 1000 - {PAIR_HALF_V!r}",
+                    f"let model_pair_high = model_supply_mv / 1000 + {PAIR_HALF_V!r}",
+                    "let model_vd = vector(2)", "let model_vd[0] = model_pair_low",
+                    "let model_vd[1] = model_pair_high", "let model_nominal = @vsupply[dc]",
+                    *vector("model_offsets", OUTPUT_OFFSETS_S)])
+    deck += blocks("quiet", (SUPPLY_COMMON_MODE_V,), outputs=True)
+
+    # instants of the quiet decision, from its last run
+    deck += control(["let model_instant_phi1a = $model_phi1a_value",
+                     "let model_instant_phi2 = $model_phi2_value",
+                     "let model_instant_latch = $model_latch_value",
+                     f"let model_instant_regeneration = model_instant_latch + {REGENERATION_DELAY_S!r}",
+                     f"let model_raised = model_nominal + {RAISE_V!r}",
+                     "alter vsupply dc = $&model_raised"])
+    deck += blocks("raised", (SUPPLY_COMMON_MODE_V,), outputs=True)
+    deck += control(["alter vsupply dc = $&model_nominal"])
+
+    for phase in PHASES:
+        levels = [f"{level!r}" if level > 0 else f"({level!r})"
+                  for level in (-PHASE_DIRECTIONS[phase] * EDGE_V, PHASE_DIRECTIONS[phase] * EDGE_V)]
+        deck += control([f"let model_edge_start = model_instant_{phase} - {EDGE_LEAD_S!r}",
+                         f"alter vsupply_step pulse = [ {levels[0]} {levels[1]} $&model_edge_start 100p 100p 1 2 ]",
+                         f'echo "record edge {phase} start $&model_edge_start"'])
+        deck += blocks(f"edge_{phase}", (SUPPLY_COMMON_MODE_V,), outputs=True)
+    deck += control(["alter vsupply_step pulse = [ 0 0 1 100p 100p 1 2 ]"])
+    return deck
 
 
 def deck_text(header, netlist, searches, record=False):
     """The run's deck. The circuit part never changes, so every sample draws the same devices.
 
-    A record run adds the block runs and the search at the latch's common mode with the supply
-    raised, for the model's supply coupling.
+    The block runs take the model's figures at the fit points only. The first search runs at the
+    latch's fit point, and the searches at the compared common modes start from its threshold.
     """
     deck = [
-        "model: block figures and thresholds at three common modes",
+        "model: block figures at two common modes, thresholds at three others",
         f".include {header}",
         f".include {netlist}",
         ".include benches/fixture.spice",
         ".include benches/selects.spice",
         ".include circuits/comparator.spice",
     ]
-    deck += control(["set model_tag = point", *vector("model_cm", COMMON_MODES_V),
-                     *vector("model_vd", (-SWING_V, 0.0, SWING_V))])
-    deck.append(".include benches/model_blocks.inc")
+    deck += blocks("point", FIT_COMMON_MODES_V, (-SWING_V, 0.0, SWING_V))
     if searches:
         deck += control(["set search_p = vinp", "set search_n = vinn",
                          "let search_stop = 11e-9", "let search_step = 100e-12"])
-        for common_mode in COMMON_MODES_V:
-            deck += searched_latch("", common_mode)
+        deck += search(LATCH_COMMON_MODE_V)
+        deck += control(["let model_first_mv = threshold_mv", "let model_vd = vector(1)",
+                         "let model_vd[0] = threshold_mv / 1000"])
+        deck += blocks("latch", (LATCH_COMMON_MODE_V,))
+        for common_mode in COMPARED_COMMON_MODES_V:
+            deck += search(common_mode, center="model_first_mv")
+            if common_mode == SUPPLY_COMMON_MODE_V:
+                deck += control(["let model_supply_mv = threshold_mv"])
     if searches and record:
-        deck += control([f"let model_raised = @vsupply[dc] + {RAISE_V!r}",
-                         "alter vsupply dc = $&model_raised", "set model_tag = raised",
-                         *vector("model_cm", (LATCH_COMMON_MODE_V,)),
-                         *vector("model_vd", (-SWING_V, 0.0, SWING_V))])
-        deck.append(".include benches/model_blocks.inc")
-        deck += searched_latch("raised_", LATCH_COMMON_MODE_V)
+        deck += supply_runs()
     deck.append(".end")
     return "\n".join(deck) + "\n"
 
 
-def parse_log(text, searches, record=False):
-    """Runs of the log by kind; raises on a failure line, an unparsed record or a missing run.
+# READING THE LOG
 
-    Returns points and raised points {(cm, vd): (top, pre, latch, phi1a, clock)}, thresholds and
-    raised thresholds {cm: mV}, and the preamp difference at each threshold (V, None when not run).
-    """
-    runs = {"point": {}, "raised": {}, "threshold": {}, "raised_threshold": {}, "latch": [], "raised_latch": []}
+
+def _block_run(match):
+    tag, *numbers, outputs = match.groups()
+    values = [float(value) for value in numbers]
+    outputs = tuple(float(value) for value in outputs.split()) if outputs else ()
+    return tag, BlockRun(_key(values[0]), values[1], *values[2:], outputs)
+
+
+def parse_log(text, searches, record=False):
+    """Runs of the log by kind; raises on a failure line, an unparsed record or a missing run."""
+    runs = Runs(points={}, thresholds={}, latch=None, pairs={}, edges={})
+    latches = []
     for line in text.splitlines():
         line = line.strip()
         if line.startswith("model:") or line.startswith("search:"):
             raise ValueError(f"the deck reported a failure: {line}")
         if not line.startswith("record "):
             continue
-        match = POINT.match(line) or THRESHOLD.match(line)
-        if not match:
-            raise ValueError(f"unparsed line: {line}")
-        kind, cm, *values = match.groups()
-        cm = round(float(cm), 6)
-        values = [float(value) for value in values]
-        if kind in ("threshold", "raised_threshold"):
-            runs[kind][cm] = values[0]
-        elif kind in ("latch", "raised_latch"):
-            runs[kind].append((cm, *values))
+        if match := THRESHOLD.match(line):
+            common_mode = _key(float(match.group(1)))
+            if common_mode in runs.thresholds:
+                raise ValueError(f"two thresholds at {common_mode} V")
+            runs.thresholds[common_mode] = float(match.group(2))
+        elif match := EDGE.match(line):
+            runs.edges[match.group(1)] = float(match.group(2))
+        elif match := POINT.match(line):
+            tag, run = _block_run(match)
+            if tag == "point":
+                key = (run.common_mode_v, _key(run.input_v))
+                if key in runs.points:
+                    raise ValueError(f"two block runs at {key[0]} V and {key[1]} V")
+                runs.points[key] = run
+            elif tag == "latch":
+                latches.append(run)
+            elif tag in PAIR_TAGS:
+                runs.pairs.setdefault(tag, []).append(run)
+            else:
+                raise ValueError(f"unknown record: {line}")
         else:
-            runs[kind][(cm, round(values[0], 6))] = tuple(values[1:])
+            raise ValueError(f"unparsed line: {line}")
 
-    def need(kind, common_modes, swings):
-        for common_mode in common_modes:
-            for vd in swings:
-                if (round(common_mode, 6), round(vd, 6)) not in runs[kind]:
-                    raise ValueError(f"no {kind} block figures at {common_mode} V and {vd} V")
-
-    def latch_pre(kind):
-        threshold_kind = kind.replace("latch", "threshold")
-        if round(LATCH_COMMON_MODE_V, 6) not in runs[threshold_kind]:
-            raise ValueError(f"no {threshold_kind} at {LATCH_COMMON_MODE_V} V")
-        if len(runs[kind]) != 1:
-            raise ValueError(f"{len(runs[kind])} {kind} points instead of one")
-        cm, vd, _, pre, *_ = runs[kind][0]
-        if abs(cm - LATCH_COMMON_MODE_V) > 1e-6 or abs(1000 * vd - runs[threshold_kind][cm]) > 1e-3:
-            raise ValueError(f"the {kind} point ran at {cm} V and {vd} V, not at the threshold")
-        return pre
-
-    swings = (-SWING_V, 0.0, SWING_V)
-    need("point", COMMON_MODES_V, swings)
-    latch = raised_latch = None
+    for common_mode in FIT_COMMON_MODES_V:
+        for swing in (-SWING_V, 0.0, SWING_V):
+            if (_key(common_mode), _key(swing)) not in runs.points:
+                raise ValueError(f"no block figures at {common_mode} V and {swing} V")
+    expected = {_key(level) for level in (LATCH_COMMON_MODE_V, *COMPARED_COMMON_MODES_V)} if searches else set()
+    if set(runs.thresholds) - expected:
+        raise ValueError(f"thresholds at {sorted(set(runs.thresholds) - expected)} V, where none was searched")
     if searches:
-        for common_mode in COMMON_MODES_V:
-            if round(common_mode, 6) not in runs["threshold"]:
-                raise ValueError(f"no threshold at {common_mode} V")
-        latch = latch_pre("latch")
+        for common_mode in sorted(expected - set(runs.thresholds)):
+            raise ValueError(f"no threshold at {common_mode} V")
+        if len(latches) != 1:
+            raise ValueError(f"{len(latches)} latch points instead of one")
+        latch = latches[0]
+        found = runs.thresholds[_key(LATCH_COMMON_MODE_V)]
+        if latch.common_mode_v != _key(LATCH_COMMON_MODE_V) or abs(1000 * latch.input_v - found) > 1e-3:
+            raise ValueError(f"the latch point ran at {latch.common_mode_v} V and {latch.input_v} V, "
+                             f"not at the threshold")
+        runs.latch = latch
+    elif latches:
+        raise ValueError("a latch point without a search")
     if searches and record:
-        need("raised", (LATCH_COMMON_MODE_V,), swings)
-        raised_latch = latch_pre("raised_latch")
-    return runs["point"], runs["raised"], runs["threshold"], latch, raised_latch
+        _check_supply_runs(runs)
+    elif runs.pairs or runs.edges:
+        raise ValueError("supply record runs outside a record run")
+    return runs
+
+
+def _check_supply_runs(runs):
+    center = runs.thresholds[_key(SUPPLY_COMMON_MODE_V)] / 1000
+    for tag in PAIR_TAGS:
+        pair = runs.pairs.get(tag, [])
+        inputs = [run.input_v for run in pair]
+        if len(pair) != 2 or any(abs(value - expected) > 1e-9 for value, expected in
+                                 zip(inputs, (center - PAIR_HALF_V, center + PAIR_HALF_V))):
+            raise ValueError(f"the {tag} pair ran at {inputs} V, not at {center} V +- {PAIR_HALF_V} V")
+        for run in pair:
+            if run.common_mode_v != _key(SUPPLY_COMMON_MODE_V) or len(run.outputs_v) != len(OUTPUT_OFFSETS_S):
+                raise ValueError(f"the {tag} pair has no output differences at {SUPPLY_COMMON_MODE_V} V")
+            if any(abs(value) > 2 for value in run.outputs_v):
+                raise ValueError(f"the {tag} pair ends before its last output offset")
+    quiet = runs.pairs["quiet"][-1]
+    instants = {"phi1a": quiet.phi1a_s, "phi2": quiet.phi2_s, "latch": quiet.latch_s,
+                "regeneration": quiet.latch_s + REGENERATION_DELAY_S}
+    for phase in PHASES:
+        if phase not in runs.edges:
+            raise ValueError(f"no {phase} edge")
+        if abs(runs.edges[phase] - (instants[phase] - EDGE_LEAD_S)) > 1e-12:
+            raise ValueError(f"the {phase} edge started at {runs.edges[phase]} s, not before its instant")
+
+
+# FIGURES
 
 
 def block_figures(points, common_mode):
-    """alpha, e_s, A and Vos_pre at one common mode from the runs at -swing, 0 and +swing."""
-    top_low, pre_low = points[(round(common_mode, 6), round(-SWING_V, 6))][:2]
-    top_zero, pre_zero = points[(round(common_mode, 6), 0.0)][:2]
-    top_high, pre_high = points[(round(common_mode, 6), round(SWING_V, 6))][:2]
-    alpha = -(top_high - top_low) / (2 * SWING_V)
-    gain = -(pre_high - pre_low) / (top_high - top_low)
+    """alpha, e_s, A, Vos_pre and the bottom-plate step at one common mode from -swing, 0 and +swing."""
+    low = points[(_key(common_mode), _key(-SWING_V))]
+    zero = points[(_key(common_mode), 0.0)]
+    high = points[(_key(common_mode), _key(SWING_V))]
+    alpha = -(high.top_v - low.top_v) / (2 * SWING_V)
+    gain = -(high.pre_v - low.pre_v) / (high.top_v - low.top_v)
     return {
         "common_mode_v": common_mode,
         "alpha": alpha,
-        "charge_error_mv": 1000 * top_zero,
+        "charge_error_mv": 1000 * zero.top_v,
         "gain": gain,
-        "preamp_offset_mv": 1000 * (-pre_zero / gain - top_zero),
+        "preamp_offset_mv": 1000 * (-zero.pre_v / gain - zero.top_v),
+        "step_mv": 1000 * (zero.bottom_v - common_mode),
     }
 
 
-def supply_record(points, raised, latch, raised_latch):
-    """Each term's change per volt of vdd at the latch's common mode, and the instants after the clk fall."""
-    nominal = block_figures(points, LATCH_COMMON_MODE_V)
-    high = block_figures(raised, LATCH_COMMON_MODE_V)
-    _, _, latch_s, phi1a_s, clock_s = points[(round(LATCH_COMMON_MODE_V, 6), 0.0)]
-    latch_clk_rise_ns = 1e9 * (latch_s - clock_s)
+def figures_record(runs, environment):
+    latch = runs.latch
     return {
-        "step_v": RAISE_V,
-        "charge_error_mv_per_v": (high["charge_error_mv"] - nominal["charge_error_mv"]) / RAISE_V,
-        "preamp_offset_mv_per_v": (high["preamp_offset_mv"] - nominal["preamp_offset_mv"]) / RAISE_V,
-        "latch_offset_mv_per_v": 1000 * (raised_latch - latch) / RAISE_V,
-        "phi1a_fall_ns": 1e9 * (phi1a_s - clock_s),
-        "latch_clk_rise_ns": latch_clk_rise_ns,
-        "decision_ns": latch_clk_rise_ns + 0.3,
-    }
-
-
-def figures_record(points, thresholds, latch, environment):
-    record = {
         "corner": environment.get("SIGNOFF_CORNER", "typical"),
         "vdd_v": float(environment.get("SIGNOFF_VDD", "1.2")),
         "temp_c": float(environment.get("SIGNOFF_TEMP", "27")),
         "mismatch": bool(environment.get("SIGNOFF_SEED")),
         "capacitance_ff": CAPACITANCE_FF,
-        "common_modes": [],
-        "latch_offset_mv": 1000 * latch if latch is not None else 0.0,
+        "fit_points": [block_figures(runs.points, level) for level in FIT_COMMON_MODES_V],
+        "compared": [{"common_mode_v": level, "transistor_threshold_mv": runs.thresholds.get(_key(level))}
+                     for level in COMPARED_COMMON_MODES_V],
+        "latch_offset_mv": 1000 * latch.pre_v if latch is not None else None,
         "latch_common_mode_v": LATCH_COMMON_MODE_V,
+        "latch_threshold_mv": runs.thresholds.get(_key(LATCH_COMMON_MODE_V)),
     }
-    for common_mode in COMMON_MODES_V:
-        point = block_figures(points, common_mode)
-        point["transistor_threshold_mv"] = thresholds.get(round(common_mode, 6), 0.0)
-        record["common_modes"].append(point)
-    return record
+
+
+def latch_balance_v(pair):
+    """The preamp difference at which the StrongARM balances, from a pair of runs on either side.
+
+    outp - outn at a fixed time after the latch_clk rise is linear in the latch's input while it is
+    small, so the balance lies where the line through the pair crosses zero. The time is the
+    latest at which both runs are still small and of opposite sign.
+    """
+    low, high = pair
+    for index in reversed(range(len(OUTPUT_OFFSETS_S))):
+        if OUTPUT_OFFSETS_S[index] < EARLIEST_OUTPUT_S - 1e-15:
+            break
+        first, second = low.outputs_v[index], high.outputs_v[index]
+        if max(abs(first), abs(second)) <= OUTPUT_LIMIT_V and first * second < 0:
+            return low.pre_v + (high.pre_v - low.pre_v) * first / (first - second)
+    raise ValueError(f"the outputs of the pair at {low.input_v} and {high.input_v} V do not straddle zero "
+                     f"within {OUTPUT_LIMIT_V} V at or after {EARLIEST_OUTPUT_S} s")
+
+
+def pair_terms(pair, gain):
+    """e_s, Vos_pre and Vos_latch of a pair in mV, each at the pair's mean input."""
+    top = sum(run.top_v for run in pair) / 2
+    pre = sum(run.pre_v for run in pair) / 2
+    return {"charge_error_mv": 1000 * top, "preamp_offset_mv": 1000 * (-pre / gain - top),
+            "latch_offset_mv": 1000 * latch_balance_v(pair)}
+
+
+def supply_record(runs, point):
+    """Static terms per volt from the raised pair, and each edge's change of the terms (its kick
+    together with its static part), at the model's point at the supply bench's common mode."""
+    quiet = pair_terms(runs.pairs["quiet"], point.gain)
+    raised = pair_terms(runs.pairs["raised"], point.gain)
+    reference = runs.pairs["quiet"][-1]
+
+    def after_clock(seconds):
+        return 1e9 * (seconds - reference.clock_s)
+
+    instants = {"phi1a": reference.phi1a_s, "phi2": reference.phi2_s, "latch": reference.latch_s,
+                "regeneration": reference.latch_s + REGENERATION_DELAY_S}
+    kicks = {}
+    for phase in PHASES:
+        terms = pair_terms(runs.pairs[f"edge_{phase}"], point.gain)
+        kicks[phase] = {"edge_ns": after_clock(instants[phase]),
+                        **{name: terms[name] - quiet[name] for name in quiet}}
+    return {
+        "step_v": RAISE_V,
+        **{f"{name}_per_v": (raised[name] - quiet[name]) / RAISE_V for name in quiet},
+        "phi1a_fall_ns": after_clock(instants["phi1a"]),
+        "phi2_rise_ns": after_clock(instants["phi2"]),
+        "latch_clk_rise_ns": after_clock(instants["latch"]),
+        "decision_ns": after_clock(instants["regeneration"]),
+        "kicks": kicks,
+    }
 
 
 def label(common_mode):
     return f"{common_mode:.2f}".replace(".", "v")
+
+
+def report(figures, searches):
+    """The bench's printed figures."""
+    lines = []
+
+    def show(name, value, digits=4):
+        lines.append(f"{name} = {value:.{digits}f}")
+
+    # FIT POINTS
+    for point in figures.fit_points:
+        name = label(point.common_mode_v)
+        show(f"alpha_{name}", point.alpha)
+        show(f"gain_{name}", point.gain, 3)
+        show(f"charge_error_{name}_mv", point.charge_error_mv)
+        show(f"preamp_offset_{name}_mv", point.preamp_offset_mv)
+        show(f"step_{name}_mv", point.step_mv, 3)
+
+    # CHARGE LAW
+    law = figures.law
+    show("step_slope_mv_per_v", law.step_slope_mv_per_v, 3)
+    show("alpha_difference_ppm", 1e6 * law.alpha_difference, 1)
+    show("frozen_error_mv", law.frozen_error_mv)
+
+    # PREDICTED POINTS
+    for point in figures.common_modes:
+        name = label(point.common_mode_v)
+        show(f"charge_error_{name}_mv", point.charge_error_mv)
+        show(f"preamp_offset_{name}_mv", point.preamp_offset_mv)
+        if searches:
+            show(f"model_threshold_{name}_mv", threshold_mv(point, figures.latch_offset_mv))
+            show(f"threshold_{name}_mv", point.transistor_threshold_mv)
+
+    # FIGURES
+    # The systematic offset is judged at nominal only, and the agreement on mismatch samples only
+    if searches:
+        show("latch_offset_mv", figures.latch_offset_mv)
+        show(f"latch_threshold_{label(figures.latch_common_mode_v)}_mv", figures.latch_threshold_mv)
+        show("error_mv", max(abs(error) for error in agreement_errors_mv(figures)))
+    else:
+        show("systematic_offset_mv", abs(worst_systematic_offset_mv(figures)))
+    return lines
 
 
 def main():
@@ -220,37 +429,17 @@ def main():
         sys.exit(f"model: ngspice exited with {result.returncode}")
 
     try:
-        points, raised, thresholds, latch, raised_latch = parse_log(log, searches, record_run)
+        runs = parse_log(log, searches, record_run)
+        record = figures_record(runs, environment)
+        figures = Figures.from_dict(record)
+        if record_run:
+            record["supply"] = supply_record(runs, figures.point_at(SUPPLY_COMMON_MODE_V))
+            figures = Figures.from_dict(record)
+        lines = report(figures, searches)
     except ValueError as error:
         sys.exit(f"model: {error}")
-    record = figures_record(points, thresholds, latch, environment)
-    if record_run:
-        record["supply"] = supply_record(points, raised, latch, raised_latch)
-    path = folder / "model_figures.json"
-    path.write_text(json.dumps(record, indent=1) + "\n")
-    figures = Figures.from_json(path)
-
-    # TERMS
-    for point in figures.common_modes:
-        name = label(point.common_mode_v)
-        print(f"alpha_{name} = {point.alpha:.4f}")
-        print(f"gain_{name} = {point.gain:.3f}")
-        print(f"charge_error_{name}_mv = {point.charge_error_mv:.4f}")
-        print(f"preamp_offset_{name}_mv = {point.preamp_offset_mv:.4f}")
-        if searches:
-            print(f"model_threshold_{name}_mv = {threshold_mv(point, figures.latch_offset_mv):.4f}")
-            print(f"threshold_{name}_mv = {point.transistor_threshold_mv:.4f}")
-
-    # FIGURES
-    # The systematic offset is judged at nominal only, and the agreement on mismatch samples only
-    if searches:
-        print(f"latch_offset_mv = {figures.latch_offset_mv:.4f}")
-        print(f"error_mv = {agreement_error_mv(figures):.4f}")
-    else:
-        worst = max(abs(systematic_offset_mv(point)) for point in figures.common_modes)
-        if not math.isfinite(worst):
-            sys.exit("model: the systematic offset is not finite")
-        print(f"systematic_offset_mv = {worst:.4f}")
+    (folder / "model_figures.json").write_text(json.dumps(record, indent=1) + "\n")
+    print("\n".join(lines))
 
 
 if __name__ == "__main__":

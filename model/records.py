@@ -8,14 +8,18 @@ from pathlib import Path
 
 from model.comparator import (
     PERIOD_NS,
+    PHASE_NAMES,
+    PHASES,
     Figures,
+    loop_noise_mv,
     noise_shares_mv,
     phase_shifts_mv,
     probability_high,
+    supply_agreement,
+    supply_instants,
     supply_shift_mv,
     threshold_mv,
     total_noise_mv,
-    worst_supply_shift_mv,
 )
 from model.mismatch import (
     ROOT,
@@ -30,6 +34,10 @@ from model.mismatch import (
 EXAMPLE = ROOT / "tests" / "cases" / "model_figures.json"
 SAMPLES = 1000
 SEED = 20
+RECORD_COMMON_MODE_V = 0.35  # the supply and noise benches' common mode, a compared point
+NOISE_AGREEMENT = 0.10
+SUPPLY_AGREEMENT = 0.30
+SAME_DRAW_MV = 0.02  # the supply bench's quiet threshold against the model bench's at 0.35 V
 
 
 def _print(name, value):
@@ -45,7 +53,11 @@ def _source(path, figures):
 
 
 def _point(figures):
-    return figures.point_at(figures.latch_common_mode_v)
+    return figures.point_at(RECORD_COMMON_MODE_V)
+
+
+def _verdict(relative, limit):
+    return f"within {100 * limit:.0f}%" if relative <= limit else f"NOT within {100 * limit:.0f}%"
 
 
 def load_pyplot():
@@ -76,26 +88,30 @@ def scurve(figures, path, out):
     if figures.noise is None:
         raise ValueError("figures: the s-curve needs the noise section")
     point = _point(figures)
-    shares = noise_shares_mv(point, figures.capacitance_ff, figures.noise)
+    noise = figures.noise
+    shares = noise_shares_mv(point, figures.capacitance_ff, noise)
     model_noise = total_noise_mv(shares.values())
-    transistor_noise = figures.noise.transistor_mv
+    transistor_noise = noise.transistor_mv
     model_threshold = threshold_mv(point, figures.latch_offset_mv)
     transistor_threshold = point.transistor_threshold_mv
 
-    caption = (f"S-curve at {point.common_mode_v:g} V common mode, noise at {figures.noise.temp_c:g} C; "
+    caption = (f"S-curve at {point.common_mode_v:g} V common mode, noise at {noise.temp_c:g} C; "
                f"{_source(path, figures)}")
     print(caption)
     _print("threshold_model_mv", model_threshold)
     _print("threshold_transistor_mv", transistor_threshold)
+    bench = {"sampled": noise.sampled_mv, "hold": noise.hold_mv, "latch": noise.latch_mv}
     for name, share in shares.items():
-        _print(f"noise_{name}_mv", share)
+        print(f"noise_{name}: model {share:.4f} mV, noise bench {bench[name]:.4f} mV")
+    print(f"S3 loop alone, whole kT/Cs before the preamp's bandwidth: "
+          f"{loop_noise_mv(point.alpha, figures.capacitance_ff, noise.temp_c):.4f} mV (inside the hold share)")
     _print("noise_model_mv", model_noise)
     _print("noise_transistor_mv", transistor_noise)
+    relative = abs(model_noise - transistor_noise) / transistor_noise
+    print(f"noise: model against noise bench {100 * relative:.1f}%, {_verdict(relative, NOISE_AGREEMENT)}")
     # 10% to 90% of a Gaussian s-curve is 2.563 sigma
     _print("width_10_90_model_mv", 2.563 * model_noise)
     _print("width_10_90_transistor_mv", 2.563 * transistor_noise)
-    print("The hold term is the S3 loop's whole kT/Cs, before the preamp's bandwidth. A preamp share taken")
-    print("from the noise bench's hold analysis already holds the part of the loop that the preamp passes.")
 
     spread = 4 * max(model_noise, transistor_noise)
     low = min(model_threshold, transistor_threshold) - spread
@@ -164,73 +180,106 @@ def histogram(figures, path, out):
 
 
 def supply_sweep(figures, path, out):
-    if figures.supply is None:
-        raise ValueError("figures: the supply sweep needs the supply section")
+    if figures.supply is None or not figures.supply.kicks:
+        raise ValueError("figures: the supply sweep needs the supply section with its kick terms")
+    if figures.supply_bench is None:
+        raise ValueError("figures: the supply sweep needs the supply bench's shifts")
     point = _point(figures)
     supply = figures.supply
     step = supply.step_v
     edges = [PERIOD_NS * index / 10000 for index in range(10000)]
     falling = [supply_shift_mv(point, supply, edge, step, -step) for edge in edges]
     rising = [supply_shift_mv(point, supply, edge, -step, step) for edge in edges]
+    shifts = phase_shifts_mv(point, supply)
+    rows, model_worst, bench_worst, worst_relative = supply_agreement(point, supply, figures.supply_bench)
 
-    caption = (f"Static model, +/-{1000 * step:g} mV supply edge, {point.common_mode_v:g} V common mode; "
-               f"{_source(path, figures)}")
+    caption = (f"+/-{1000 * step:g} mV supply edge, {point.common_mode_v:g} V common mode, model against the "
+               f"supply bench on the same sample (quiet threshold {figures.supply_bench.quiet_mv:.4f} mV "
+               f"there, {point.transistor_threshold_mv:.4f} mV in the model bench); {_source(path, figures)}")
     print(caption)
-    print("The static model leaves out the edge's own capacitive kick, the gain's supply dependence and")
-    print("the preamp's settling, so an edge on an instant is shown on both sides of it.")
-    for name, early, late in phase_shifts_mv(point, supply):
-        print(f"{name}: {early:.4f} mV with the edge just before, {late:.4f} mV just after")
-    worst_name, worst_shift = worst_supply_shift_mv(point, supply)
-    print(f"worst: {worst_shift:.4f} mV at the {worst_name} edge")
-    _print("shift_mv", abs(worst_shift))
+    print("phase: static, kick, model, supply bench (mV), model against bench")
+    for phase in PHASES:
+        static, kick, model = shifts[phase]
+        measured, relative = rows[phase][1], rows[phase][2]
+        print(f"{PHASE_NAMES[phase]}: {static:.4f}, {kick:.4f}, {model:.4f}, {measured:.4f}, "
+              f"{100 * relative:.0f}% {_verdict(relative, SUPPLY_AGREEMENT)}")
+    print(f"worst: model {abs(model_worst[1]):.4f} mV at the {PHASE_NAMES[model_worst[0]]}, supply bench "
+          f"{abs(bench_worst[1]):.4f} mV at the {PHASE_NAMES[bench_worst[0]]}, {100 * worst_relative:.0f}% "
+          f"{_verdict(worst_relative, SUPPLY_AGREEMENT)}")
+    _print("shift_mv", abs(model_worst[1]))
 
+    instants = supply_instants(supply)
     pyplot = load_pyplot()
     figure, (whole, detail) = pyplot.subplots(1, 2, figsize=(6.5, 3.0), gridspec_kw={"width_ratios": [3, 2]})
     for axes in (whole, detail):
-        axes.plot(edges, falling, label="falling edge")
-        axes.plot(edges, rising, "--", label="rising edge")
-        for instant in (supply.phi1a_fall_ns, supply.latch_clk_rise_ns, supply.decision_ns):
-            axes.axvline(instant, color="0.6", linewidth=0.6)
-        axes.set_xlabel("edge time in the period (ns)")
+        axes.plot(edges, falling, linewidth=0.8, label="static, falling edge")
+        axes.plot(edges, rising, "--", linewidth=0.8, label="static, rising edge")
+        axes.plot([instants[phase] for phase in PHASES], [shifts[phase][2] for phase in PHASES], "o",
+                  label="model with kick")
+        axes.plot([instants[phase] for phase in PHASES], [rows[phase][1] for phase in PHASES], "x",
+                  color="k", label="supply bench")
+        for phase in PHASES:
+            axes.axvline(instants[phase], color="0.6", linewidth=0.6)
+        axes.set_xlabel("edge time after the clk fall (ns)")
         axes.grid(alpha=0.3)
     whole.set_xlim(0, PERIOD_NS)
     whole.set_ylabel("threshold shift (mV)")
-    whole.legend(loc="center right")
-    detail.set_xlim(max(0.0, supply.phi1a_fall_ns - 0.5), supply.decision_ns + 0.5)
-    detail.set_title("phi1a fall, latch_clk rise, decision", fontsize=7)
-    figure.tight_layout(rect=(0, 0.07, 1, 1))
+    whole.legend(loc="center right", fontsize=6)
+    detail.set_xlim(max(0.0, instants["phi1a"] - 0.5), instants["regeneration"] + 0.5)
+    detail.set_title("phi1a fall, phi2 rise, latch_clk rise, +0.3 ns", fontsize=7)
+    figure.tight_layout(rect=(0, 0.08, 1, 1))
     save(pyplot, figure, out, caption, "supply_sweep")
 
 
 # FIGURES OF A RECORD RUN
-# The noise bench's hold share holds the S3 loop as the preamp passes it, and stands in for the
-# preamp's own share, so the model's noise is an upper bound.
 
-NOISE_NAMES = ("hold_mv", "latch_mv", "noise_mv")
+NOISE_NAMES = ("sampled_mv", "hold_mv", "latch_mv", "noise_mv")
+SUPPLY_NAMES = ("quiet_mv", *(f"shift_{phase}_mv" for phase in PHASES))
 
 
-def read_noise_log(path):
-    """The noise bench's shares from its run log, printed as "name = value"."""
+def read_figures_log(path, names):
+    """Figures printed as "name = value" in a bench's run log; each name once."""
     values = {}
     for line in Path(path).read_text().splitlines():
         name, equals, value = line.partition(" = ")
-        if equals and name.strip() in NOISE_NAMES:
+        name = name.strip()
+        if equals and name in names:
+            if name in values:
+                raise ValueError(f"{path}: {name} is printed twice")
             try:
-                values[name.strip()] = float(value)
+                values[name] = float(value)
             except ValueError:
                 raise ValueError(f"{path}: unparsed figure: {line}") from None
-    missing = [name for name in NOISE_NAMES if name not in values]
+    missing = [name for name in names if name not in values]
     if missing:
         raise ValueError(f"{path}: no {', '.join(missing)}")
     return values
 
 
-def merge_figures(model_path, noise_path, temp_c, out):
+def read_noise_log(path):
+    return read_figures_log(path, NOISE_NAMES)
+
+
+def read_supply_log(path):
+    return read_figures_log(path, SUPPLY_NAMES)
+
+
+def merge_figures(model_path, noise_path, temp_c, out, supply_path=None):
     data = json.loads(Path(model_path).read_text())
     noise = read_noise_log(noise_path)
-    data["noise"] = {"temp_c": temp_c, "preamp_mv": noise["hold_mv"], "latch_mv": noise["latch_mv"],
-                     "transistor_mv": noise["noise_mv"]}
-    Figures.from_dict(data)
+    data["noise"] = {"temp_c": temp_c, "sampled_mv": noise["sampled_mv"], "hold_mv": noise["hold_mv"],
+                     "latch_mv": noise["latch_mv"], "transistor_mv": noise["noise_mv"]}
+    if supply_path is not None:
+        supply = read_supply_log(supply_path)
+        data["supply_bench"] = {"quiet_mv": supply["quiet_mv"],
+                                **{f"{phase}_mv": supply[f"shift_{phase}_mv"] for phase in PHASES}}
+    figures = Figures.from_dict(data)
+    if figures.supply_bench is not None:
+        # Both benches must have drawn the same devices, or their shifts are not comparable
+        model_threshold = figures.point_at(RECORD_COMMON_MODE_V).transistor_threshold_mv
+        if model_threshold is None or abs(figures.supply_bench.quiet_mv - model_threshold) > SAME_DRAW_MV:
+            raise ValueError(f"the supply bench's quiet threshold {figures.supply_bench.quiet_mv} mV is not the "
+                             f"model bench's {model_threshold} mV at {RECORD_COMMON_MODE_V} V: another draw")
     Path(out).write_text(json.dumps(data, indent=1) + "\n")
     print(f"wrote {out}")
 
@@ -248,9 +297,10 @@ def main(arguments=None):
         parser.add_argument("--model", required=True, help="the model bench's JSON of a record run")
         parser.add_argument("--noise-log", required=True, help="the noise bench's run log")
         parser.add_argument("--temp", type=float, required=True, help="the noise run's temperature, C")
+        parser.add_argument("--supply-log", help="the supply bench's run log on the model's sample")
         parser.add_argument("--out", required=True)
         options = parser.parse_args(arguments[1:])
-        merge_figures(options.model, options.noise_log, options.temp, options.out)
+        merge_figures(options.model, options.noise_log, options.temp, options.out, options.supply_log)
         return 0
     parser = argparse.ArgumentParser(prog="python3 -m model.records")
     parser.add_argument("record", choices=sorted(RECORDS))

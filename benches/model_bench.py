@@ -48,6 +48,8 @@ POINT = re.compile(rf"^record (\w+) cm {NUMBER} vd {NUMBER} top {NUMBER} pre {NU
                    rf"(?: out((?: {NUMBER[1:-1]})+))?$")
 THRESHOLD = re.compile(rf"^record threshold cm {NUMBER} mv {NUMBER}$")
 EDGE = re.compile(rf"^record edge ({'|'.join(PHASES)}) start {NUMBER}$")
+# a narrow bracket that failed its check, after which the search runs from -25/+25 mV
+WIDENING = re.compile(rf"^search: the bracket around {NUMBER} mV did not hold, widening to -25/\+25 mV$")
 
 
 @dataclass(frozen=True)
@@ -190,6 +192,8 @@ def parse_log(text, searches, record=False):
     latches = []
     for line in text.splitlines():
         line = line.strip()
+        if line.startswith("search:") and WIDENING.match(line):
+            continue
         if line.startswith("model:") or line.startswith("search:"):
             raise ValueError(f"the deck reported a failure: {line}")
         if not line.startswith("record "):

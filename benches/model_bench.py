@@ -37,9 +37,9 @@ EDGE_LEAD_S = 50e-12  # the edge starts this much before its instant, as in the 
 REGENERATION_DELAY_S = 0.3e-9
 PAIR_HALF_V = 0.25e-3
 PAIR_STOP_S = 9e-9
-OUTPUT_OFFSETS_S = (0.2e-9, 0.4e-9, 0.6e-9, 0.8e-9, 1.0e-9, 1.2e-9, 1.4e-9, 1.6e-9)
+OUTPUT_OFFSETS_S = tuple(step / 1e10 for step in range(3, 17))  # 0.3 to 1.6 ns
 EARLIEST_OUTPUT_S = 0.6e-9  # after the last edge has settled
-OUTPUT_LIMIT_V = 0.1  # outp - outn still grows linearly with the latch input below this
+OUTPUT_LIMIT_V = 0.25  # outp - outn still grows in proportion to the latch input below this
 PAIR_TAGS = ("quiet", "raised") + tuple(f"edge_{phase}" for phase in PHASES)
 
 NUMBER = r"([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
@@ -308,37 +308,51 @@ def figures_record(runs, environment):
     }
 
 
-def latch_balance_v(pair):
-    """The preamp difference at which the StrongARM balances, from a pair of runs on either side.
+def output_index(*pairs):
+    """The latest output offset at which every run of the pairs is still small and each pair straddles zero.
 
-    outp - outn at a fixed time after the latch_clk rise is linear in the latch's input while it is
-    small, so the balance lies where the line through the pair crosses zero. The time is the
-    latest at which both runs are still small and of opposite sign.
+    outp - outn at a fixed time after the latch_clk rise grows with the latch's input, first by
+    integration and then by regeneration. Late enough, the regenerating part alone sets its sign,
+    and below OUTPUT_LIMIT_V it is still in proportion to the input. Pairs that are compared are
+    read at one offset, so what is left of the integration cancels between them.
     """
-    low, high = pair
     for index in reversed(range(len(OUTPUT_OFFSETS_S))):
         if OUTPUT_OFFSETS_S[index] < EARLIEST_OUTPUT_S - 1e-15:
             break
-        first, second = low.outputs_v[index], high.outputs_v[index]
-        if max(abs(first), abs(second)) <= OUTPUT_LIMIT_V and first * second < 0:
-            return low.pre_v + (high.pre_v - low.pre_v) * first / (first - second)
-    raise ValueError(f"the outputs of the pair at {low.input_v} and {high.input_v} V do not straddle zero "
-                     f"within {OUTPUT_LIMIT_V} V at or after {EARLIEST_OUTPUT_S} s")
+        values = [[run.outputs_v[index] for run in pair] for pair in pairs]
+        if all(max(map(abs, pair)) <= OUTPUT_LIMIT_V and pair[0] * pair[1] < 0 for pair in values):
+            return index
+    raise ValueError(f"the outputs of the pairs at {[pair[0].input_v for pair in pairs]} V do not straddle zero "
+                     f"within {OUTPUT_LIMIT_V} V at any offset from {EARLIEST_OUTPUT_S} s")
 
 
-def pair_terms(pair, gain):
+def latch_balance_v(pair, index):
+    """The preamp difference at which the StrongARM balances, where the line through the pair's
+    outp - outn at one offset crosses zero."""
+    low, high = pair
+    first, second = low.outputs_v[index], high.outputs_v[index]
+    return low.pre_v + (high.pre_v - low.pre_v) * first / (first - second)
+
+
+def pair_terms(pair, gain, index):
     """e_s, Vos_pre and Vos_latch of a pair in mV, each at the pair's mean input."""
     top = sum(run.top_v for run in pair) / 2
     pre = sum(run.pre_v for run in pair) / 2
     return {"charge_error_mv": 1000 * top, "preamp_offset_mv": 1000 * (-pre / gain - top),
-            "latch_offset_mv": 1000 * latch_balance_v(pair)}
+            "latch_offset_mv": 1000 * latch_balance_v(pair, index)}
+
+
+def term_changes(pairs, tag, gain):
+    """Each term with the tag's supply less the quiet one."""
+    quiet, other = pairs["quiet"], pairs[tag]
+    index = output_index(quiet, other)
+    before, after = pair_terms(quiet, gain, index), pair_terms(other, gain, index)
+    return {name: after[name] - before[name] for name in before}
 
 
 def supply_record(runs, point):
     """Static terms per volt from the raised pair, and each edge's change of the terms (its kick
     together with its static part), at the model's point at the supply bench's common mode."""
-    quiet = pair_terms(runs.pairs["quiet"], point.gain)
-    raised = pair_terms(runs.pairs["raised"], point.gain)
     reference = runs.pairs["quiet"][-1]
 
     def after_clock(seconds):
@@ -346,14 +360,12 @@ def supply_record(runs, point):
 
     instants = {"phi1a": reference.phi1a_s, "phi2": reference.phi2_s, "latch": reference.latch_s,
                 "regeneration": reference.latch_s + REGENERATION_DELAY_S}
-    kicks = {}
-    for phase in PHASES:
-        terms = pair_terms(runs.pairs[f"edge_{phase}"], point.gain)
-        kicks[phase] = {"edge_ns": after_clock(instants[phase]),
-                        **{name: terms[name] - quiet[name] for name in quiet}}
+    raised = term_changes(runs.pairs, "raised", point.gain)
+    kicks = {phase: {"edge_ns": after_clock(instants[phase]), **term_changes(runs.pairs, f"edge_{phase}", point.gain)}
+             for phase in PHASES}
     return {
         "step_v": RAISE_V,
-        **{f"{name}_per_v": (raised[name] - quiet[name]) / RAISE_V for name in quiet},
+        **{f"{name}_per_v": change / RAISE_V for name, change in raised.items()},
         "phi1a_fall_ns": after_clock(instants["phi1a"]),
         "phi2_rise_ns": after_clock(instants["phi2"]),
         "latch_clk_rise_ns": after_clock(instants["latch"]),

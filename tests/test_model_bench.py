@@ -176,6 +176,14 @@ def test_missing_or_garbled_log_fails(damage):
         model_bench.parse_log(log(damage(point_lines())), searches=False)
 
 
+def test_a_widened_bracket_is_no_failure():
+    lines = point_lines() + ["search: the bracket around -0.43335 mV did not hold, widening to -25/+25 mV"]
+    model_bench.parse_log(log(lines, search_lines()), searches=True)
+    lines = point_lines() + ["search: the bracket around -0.43335 mV did not hold, widening to -25/+25 mV later"]
+    with pytest.raises(ValueError, match="failure"):
+        model_bench.parse_log(log(lines, search_lines()), searches=True)
+
+
 @pytest.mark.parametrize("cm", [0.2, 0.25, 0.35, 0.45])
 def test_missing_threshold_fails(cm):
     lines = [line for line in search_lines() if not line.startswith(f"record threshold cm {cm} ")]
@@ -227,18 +235,12 @@ HALF = model_bench.PAIR_HALF_V
 OFFSETS = model_bench.OUTPUT_OFFSETS_S
 
 
-def pair_lines(tag, top=1e-4, pre_at_center=2e-3, pre_per_v=-4.0, balance=2.0e-3, scale=5.0, limit_index=None):
+def pair_lines(tag, top=1e-4, pre_at_center=2e-3, pre_per_v=-4.0, balance=2.0e-3, scale=3.0, growth=1.5):
     """Two runs at CENTER -+ HALF: top and pre at the latch_clk rise, outp - outn at each offset."""
     lines = []
     for vd in (CENTER - HALF, CENTER + HALF):
         pre = pre_at_center + pre_per_v * (vd - CENTER)
-        outputs = []
-        for index in range(len(OFFSETS)):
-            gain = scale * 2**index
-            value = gain * (pre - balance)
-            if limit_index is not None and index > limit_index:
-                value = 0.5 if value > 0 else -0.3
-            outputs.append(f"{value:.9e}")
+        outputs = [f"{scale * growth**index * (pre - balance):.9e}" for index in range(len(OFFSETS))]
         lines.append(f"record {tag} cm 0.35 vd {vd!r} top {top:.9e} pre {pre:.9e} bottom 0.33 {TIMES} "
                      f"out {' '.join(outputs)}")
     return lines
@@ -266,23 +268,31 @@ def record_log(**changes):
 
 def test_latch_balance_of_a_known_pair():
     runs = model_bench.parse_log(record_log(), searches=True, record=True)
-    assert model_bench.latch_balance_v(runs.pairs["quiet"]) == pytest.approx(2.0e-3, abs=1e-12)
-    assert model_bench.latch_balance_v(runs.pairs["raised"]) == pytest.approx(2.6e-3, abs=1e-12)
+    for index in range(len(OFFSETS)):
+        assert model_bench.latch_balance_v(runs.pairs["quiet"], index) == pytest.approx(2.0e-3, abs=1e-12)
+        assert model_bench.latch_balance_v(runs.pairs["raised"], index) == pytest.approx(2.6e-3, abs=1e-12)
 
 
-def test_latch_balance_takes_the_latest_offset_that_is_still_small():
-    # past the fifth offset the outputs have rail-to-rail values that would move the line
-    lines = pair_lines("quiet", balance=2.0e-3, limit_index=4)
-    runs = model_bench.parse_log(log(point_lines(), search_lines(), lines, pair_lines("raised"),
-                                     *[pair_lines(f"edge_{phase}") for phase in model_bench.PHASES],
-                                     edge_lines()), searches=True, record=True)
-    assert model_bench.latch_balance_v(runs.pairs["quiet"]) == pytest.approx(2.0e-3, abs=1e-12)
+def test_output_offset_is_the_latest_below_the_limit():
+    # quiet: 3 mV * 1.5^i * 1 mV stays within 0.25 V up to i = 10, raised (1.9 mV away) up to i = 9
+    runs = model_bench.parse_log(record_log(), searches=True, record=True)
+    assert model_bench.output_index(runs.pairs["quiet"]) == 10
+    assert model_bench.output_index(runs.pairs["raised"]) == 9
+    assert model_bench.output_index(runs.pairs["quiet"], runs.pairs["raised"]) == 9
+    assert model_bench.output_index(runs.pairs["raised"], runs.pairs["quiet"]) == 9
+
+
+def test_output_offset_is_never_before_the_edges_settle():
+    # within the limit only at 0.3 to 0.5 ns
+    runs = model_bench.parse_log(record_log(quiet={"scale": 160.0, "growth": 1.2}), searches=True, record=True)
+    with pytest.raises(ValueError, match="straddle"):
+        model_bench.output_index(runs.pairs["quiet"])
 
 
 def test_pair_that_does_not_straddle_the_balance_fails():
     runs = model_bench.parse_log(record_log(edge_latch={"balance": 3.5e-3}), searches=True, record=True)
     with pytest.raises(ValueError, match="straddle"):
-        model_bench.latch_balance_v(runs.pairs["edge_latch"])
+        model_bench.output_index(runs.pairs["quiet"], runs.pairs["edge_latch"])
 
 
 def test_supply_record_of_known_pairs():
@@ -306,6 +316,9 @@ def test_supply_record_of_known_pairs():
     assert supply["latch_clk_rise_ns"] == pytest.approx(3.4)
     assert supply["decision_ns"] == pytest.approx(3.7)
     assert kicks["regeneration"]["edge_ns"] == pytest.approx(3.7)
+    record = model_bench.figures_record(runs, {"SIGNOFF_SEED": "1"})
+    record["supply"] = supply
+    assert len(Figures.from_dict(record).supply.kicks) == 4
 
 
 @pytest.mark.parametrize("tag", model_bench.PAIR_TAGS)

@@ -96,11 +96,12 @@ curves: $(RECORD_VENV)/matplotlib $(RECORD_DIR)/delay_curve.log $(MODEL_FIGURES)
 		$(RECORD_DIR)/model/spec/model/typical_sample_1/model_figures.json \
 		$(RECORD_DIR)/model/spec/model/typical_sample_2/model_figures.json
 
-# The supply bench's sample 1 draws the same devices as the model bench's, which the merge checks
+# The supply bench's sample 1 draws the same devices as the model bench's, which the merge checks.
+# signoff sim takes no single sample, so both run two.
 $(RECORD_DIR)/model_figures.json: | layout netlist
 	MODEL_RECORD=1 $(SIGNOFF) sim signoff/comparator.toml model --corner typical --samples 2 -j 2 \
 		--out $(RECORD_DIR)/model
-	$(SIGNOFF) sim signoff/comparator.toml supply --corner typical --samples 1 --out $(RECORD_DIR)/supply
+	$(SIGNOFF) sim signoff/comparator.toml supply --corner typical --samples 2 -j 2 --out $(RECORD_DIR)/supply
 	$(SIGNOFF) sim signoff/comparator.toml noise --corner typical --at temp=125 --out $(RECORD_DIR)/noise
 	$(PYTHON) -m model.records figures --temp 125 --out $@ \
 		--model $(RECORD_DIR)/model/spec/model/typical_sample_1/model_figures.json \

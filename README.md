@@ -231,30 +231,90 @@ transistors points at the block whose figure is off. With Vd = inp - inn:
 So the threshold is Vth = (e_s + Vos_pre + Vos_latch/A)/alpha, and the systematic offset, the part
 that a symmetric circuit cancels, is (e_s + Vos_pre)/alpha at nominal.
 
+The model takes block figures at two common modes only, 0.2 and 0.5 V (the fit points), and
+predicts the threshold at 0.25, 0.35 and 0.45 V, where it takes nothing. model_agreement compares
+model and transistors at these three points alone.
+
+### Charge law
+
+When phi1a falls, the top-plate charge is frozen, and from then on each top plate follows its
+bottom plate by its own alpha. S1 opens and leaves part of its channel charge on the bottom plates,
+and when phi2 rises S3 and the bottom-plate dummies take charge from them. After the S3 short both
+bottom plates sit at one level, a step s away from the input common mode. Every one of these
+charges is a gate capacitance times the gate drive vdd - Vcm - Vt(Vcm), which the body effect bends
+only slightly over 0.2 to 0.5 V, so s is taken as linear in Vcm. A difference between the two sides' alpha turns the
+common step into a differential error:
+
+    e_s(Vcm) = e_0 + (alpha_p - alpha_n)·s(Vcm)
+
+where e_0 is the frozen charge's own difference (S2 and the top-plate dummies). The bench reads s as
+the bottom plates' common mode at the latch_clk rise less the input common mode. From e_s and s at
+the two fit points it finds alpha_p - alpha_n and e_0, and s at a compared point lies on the line
+through the fit points. Since the law is affine in Vcm, its prediction of e_s is that same line. The
+step and the alpha difference tell how much of e_s moves with the common mode and why: at typical
+the step runs from -31.7 mV at 0.2 V to +4.1 mV at 0.5 V (119 mV/V), and alpha_p - alpha_n is
+-54 ppm at nominal, so e_s moves by less than 2 uV over the range. The planted S2 width slip
+(tests/faults/phi1a_width.patch) moves e_0 instead, to -4.03 mV at fast_cold, and the bench prints
+a systematic offset of 6.47 mV there (nominal, extracted core).
+
+alpha, A and Vos_pre are interpolated linearly in Vcm between the fit points. The preamplifier
+sees the input common mode only through the top plates, whose common mode moves with the step, and
+the step is linear in Vcm.
+
 | Parameter | Taken from |
 |---|---|
-| alpha, A | two runs at -5 and +5 mV at each common mode |
-| e_s, Vos_pre | the run at zero input at each common mode |
-| Vos_latch | d_pre at the transistors' threshold at 0.35 V, then used at every common mode |
+| alpha, A | two runs at -5 and +5 mV at each fit point, interpolated between them |
+| Vos_pre | the run at zero input at each fit point, interpolated between them |
+| e_s | the charge law, from e_s and the step of the run at zero input at each fit point |
+| Vos_latch | d_pre of a run at the transistors' threshold at 0.2 V (a fit point), used at every common mode |
 | C, Cp | 600 fF a side, Cp = C·(1/alpha - 1) |
-| noise shares | sampled kT/(C+Cp) and the S3 loop's kT/Cs from the equations, preamp and latch from the noise bench |
-| supply coupling | the same runs and search with vdd 30 mV higher (record runs only) |
+| noise shares | sampled kT/(C+Cp) from the equation, hold and latch from the noise bench |
+| supply coupling | pairs of runs 0.25 mV below and above the threshold at 0.35 V (record runs only, below) |
 
 The model bench (benches/model_bench.py) is a command bench. It writes one deck from signoff's
 header and netlist (extracted core, schematic phase generator, bias and SR latch), and that one
-ngspice run holds the block runs and the threshold searches at 0.2, 0.35 and 0.5 V of the sample,
-so every figure comes from the same mismatch draw. It prints each term, the model's and the
-transistors' thresholds, and error_mv, the largest difference over the three common modes. Since
-Vos_latch is taken at 0.35 V, the difference there is only the model's non-linearity, and the
-figures at 0.2 and 0.5 V test whether the charge error carries the common-mode dependence. At
-nominal the bench runs no search and prints systematic_offset_mv, the worst of the three common
-modes, for the own row systematic_offset.
+ngspice run holds every block run and threshold search of the sample, so every figure comes from
+the same mismatch draw. The block runs sit at the fit points. The first search runs at 0.2 V from
+-25 and +25 mV and is followed by the block run at its threshold. The searches at 0.25, 0.35 and
+0.45 V start from a bracket of 1 mV either side of that first threshold, since the threshold moves
+by far less than that over the range, and widen to -25 and +25 mV when the bracket fails its check.
+The bench prints each term, the law's coefficients, the model's and the transistors' thresholds at
+the compared points, and error_mv, the largest difference among them. At nominal it runs no search
+and prints systematic_offset_mv, the worst of the fit and compared points, for the own row
+systematic_offset. The bench exits non-zero on a missing or garbled record, a failed search, a
+latch run that was not at its threshold, a record at a common mode where none belongs, or a step
+that does not move between the fit points.
 
-The model leaves out the supply edge's own capacitive kick, the gain's supply dependence and the
-preamp's settling, input-dependent charge injection, and in the offset histogram the StrongARM's
-PMOS cross pair and the length and width terms of S2 and the dummies. Its noise counts the S3 loop
-twice (once by itself and once in the noise bench's hold share, which stands in for the preamp),
-so it is an upper bound.
+On mismatch samples 1 to 3 at the four corners (model bench, extracted core) error_mv is 0.0008 to
+0.0264 mV, worst at typical sample 2, and the systematic offset at nominal is 0.079 to 0.116 mV.
+When the model still read e_s and Vos_pre at the compared points and Vos_latch at 0.35 V, the same
+samples gave 0.001 to 0.018 mV. The figure rose because the model now predicts. Its largest errors
+(0.024 to 0.026 mV, sample 2) grow towards 0.45 V, where the model's threshold falls with the common
+mode and the transistors' rises. We have not traced which term carries this; a Vos_latch that moves
+with the common mode, left out below, would.
+
+### Supply coupling and noise
+
+A record run (MODEL_RECORD=1, outside CI) adds pairs of runs at 0.35 V, 0.25 mV below and above
+the sample's threshold there: quiet, with vdd 30 mV higher, and with each edge of the supply bench
+(30 mV either way, 100 ps edges, starting 50 ps before the phi1a fall, the phi2 rise, the latch_clk rise and
+0.3 ns after it, in the quiet run's timing). Each pair gives e_s and Vos_pre at its mean input and
+Vos_latch where the line through its two values of outp - outn crosses zero. Those are read at the
+latest offset after the latch_clk rise, on a 0.1 ns grid from 0.6 ns, at which both pairs compared
+are within 0.25 V and on either side of zero, so the regenerating part has taken over but has not
+yet limited. The raised pair gives each term's change per volt (the static terms, each at the
+supply level of its own instant). Each edge pair gives the terms' change under that edge, whose
+part beyond the static terms is the edge's kick into the floating plates and the regenerating
+latch.
+
+The noise counts each share once: the sampled share from kT/(C+Cp), and the hold and latch shares
+from the noise bench. The hold share is the preamp output with S3 closed, so it holds the S3 loop
+as the preamp passes it together with the preamp's own noise, and the loop's whole kT/Cs is printed
+beside it but not added.
+
+The model leaves out the gain's supply dependence, input-dependent charge injection, any common-mode
+dependence of Vos_latch (it is read at 0.2 V), and in the offset histogram the StrongARM's PMOS
+cross pair and the length and width terms of S2 and the dummies.
 
 ## Control logic
 

@@ -86,18 +86,54 @@ core as well, which is the stricter test. The margin is the distance to the limi
 | Control logic routing violations | 0 | 0 | | | routed layout, OpenROAD | flow |
 
 The model gives these figures beside the rows (`make records`, typical, mismatch sample 1 of the
-model bench, noise at 125 C):
+model bench with its supply runs, extracted core):
 
 | Figure | Model | Transistors |
 |---|---|---|
+| Threshold at 0.25, 0.35 and 0.45 V, predicted from 0.2 and 0.5 V | -0.4346, -0.4436, -0.4526 mV | -0.4313, -0.4373, -0.4471 mV (model bench searches) |
 | Offset sigma at 0.35 V | 2.27 mV from the Pelgrom terms, 2.31 mV over 1000 samples | 2.18 to 2.49 mV (offset, extracted core, 30 samples a corner) |
-| Noise at 125 C | 0.363 mV, an upper bound (the S3 loop counts twice) | 0.282 mV (noise bench at typical) |
-| Worst threshold shift from a 30 mV supply step | 0.023 mV, static terms only | 0.134 mV (supply, with the edge's own kick) |
+| Noise at 125 C | 0.271 mV | 0.282 mV (noise bench at typical) |
+| Worst threshold shift from a 30 mV supply edge | 0.129 mV at the latch_clk rise | 0.127 mV at the latch_clk rise (supply, same sample) |
 
-The static supply model gives a sixth of the transistors' worst shift. The two come from different
-mismatch draws, and we have not separated the edge's own capacitive kick into the floating plates
-and the regenerating latch from the rest, but the static terms alone cannot account for the
-transistors' figure. The model is not used for any row.
+The model is not used for any row.
+
+### Supply edges
+
+The supply bench (typical, mismatch sample 1) and the model bench's record run draw the same
+devices: the bench's quiet threshold is -0.4374 mV and the model bench's search at 0.35 V gives
+-0.4373 mV. The model's shift is its static terms, each at the supply level of its own instant,
+plus the kick that the edge runs add to them.
+
+| Edge | Static (model) | Kick (model) | Model | Supply bench | Difference |
+|---|---|---|---|---|---|
+| phi1a fall, falling | 0.0167 mV | -0.0046 mV | 0.0121 mV | 0.0130 mV | 7% |
+| phi2 rise, rising | -0.0138 mV | 0.0060 mV | -0.0077 mV | -0.0093 mV | 17% |
+| latch_clk rise, falling | 0.0145 mV | 0.1141 mV | 0.1286 mV | 0.1273 mV | 1% |
+| 0.3 ns after latch_clk, rising | 0.0022 mV | -0.0478 mV | -0.0456 mV | -0.0453 mV | 1% |
+| Worst | | | 0.1286 mV | 0.1273 mV | 1% |
+
+Most of the shift comes from the edge that lands on the start of evaluation. The static terms alone
+give a ninth of it, which is why the static model alone read 0.023 mV. On sample 2 the model gives
+-0.0039, 0.0223, 0.1038 and -0.0202 mV against the bench's -0.0027, 0.0248, 0.1071 and -0.0182 mV.
+Its phi1a figure differs by 1.2 uV, which is 44% of a 2.7 uV shift, and every other edge is within
+11%.
+
+### Noise shares
+
+Noise bench at typical and 125 C, model with alpha 0.685 from sample 1 at 0.35 V. Each share is
+counted once. The hold share holds the S3 loop as the preamp passes it together with the preamp's
+own noise, and the model takes it and the latch share from the bench.
+
+| Share | Model | Noise bench |
+|---|---|---|
+| Sampled | 0.1635 mV, kT/(C+Cp) | 0.1823 mV, track-phase .noise of tp - alpha·bp |
+| Hold | 0.1966 mV | 0.1966 mV |
+| Latch | 0.0889 mV | 0.0889 mV |
+| Total | 0.2707 mV | 0.2825 mV |
+
+The model is 4.2% below the bench, all of it in the sampled share. The S3 loop's whole kT/Cs,
+0.241 mV, is larger than the hold share that contains it, because the preamp passes only part of
+the loop's bandwidth, so it is not added as a share of its own.
 
 ## Input kickback
 
@@ -148,14 +184,16 @@ one core.
 
 Each curve is committed with the command that draws it. `make records` draws all of them except
 the layout: the model's records from mismatch sample 1 of the model bench at typical with its supply
-runs and from the noise bench at typical and 125 C, and the delay curve from a run at slow_hot.
+runs, from the supply bench on the same sample and from the noise bench at typical and 125 C, and
+the delay curve from a run at slow_hot.
 
 ### Threshold against common mode
 
 ![Threshold against common mode](threshold_common_mode.png)
 
-Model and transistors for two mismatch samples of the model bench at typical (extracted core). The
-model follows the transistors within 0.016 mV. `make curves`.
+Model and transistors for two mismatch samples of the model bench at typical (extracted core), at
+the three common modes where the model took no figure. It predicts them from its fit points at 0.2
+and 0.5 V within 0.026 mV. `make curves`.
 
 ### Offset histogram
 
@@ -177,16 +215,17 @@ benches/delay_curve.sp). 1.54 ns at 2 mV, 2.46 ns at 0.1 mV. `make curves`.
 
 ![S-curve](scurve.png)
 
-Probability of q = 1 against input at typical, from the model's threshold and noise (0.363 mV),
-beside the transistor threshold with the noise bench's estimate (0.282 mV, at 125 C). `make scurve`.
+Probability of q = 1 against input at typical and 0.35 V, from the model's threshold and noise
+(0.271 mV), beside the transistor threshold with the noise bench's estimate (0.282 mV, at 125 C).
+`make scurve`.
 
 ### Threshold shift against supply-edge phase
 
 ![Threshold shift against supply-edge phase](supply_phase.png)
 
-Static model, a +/-30 mV edge placed over the whole 50 ns period, typical, mismatch sample 1. The
-transistor bench places the edge at four phases and reads up to 0.134 mV (supply row), well above
-the static model's 0.023 mV, which leaves out the edge's own kick. `make supply_sweep`.
+The model's static terms for a +/-30 mV edge placed over the whole 50 ns period, and at the
+supply bench's four phases the model with each edge's kick beside the supply bench's shifts,
+typical, mismatch sample 1 (table under Supply edges). `make supply_sweep`.
 
 ### Layout
 

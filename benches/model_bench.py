@@ -155,6 +155,7 @@ def deck_text(header, netlist, searches, record=False):
         f".include {header}",
         f".include {netlist}",
         ".include benches/fixture.spice",
+        ".include benches/operating_point.spice",
         ".include benches/selects.spice",
         ".include circuits/comparator.spice",
     ]

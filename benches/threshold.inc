@@ -28,7 +28,7 @@ let search_floor = 0.8 * search_vdd
 let search_tolerance = 8e-6
 let search_grid = 1e-6
 let search_least_step = 2e-6
-let search_noise = 8e-6
+let search_band = 100e-6
 let search_interior_limit = 20
 if search_span_mv > 0
   let search_lo = (search_center_mv - search_span_mv) / 1000
@@ -244,13 +244,17 @@ while search_stage < 4
       let search_first_trial = search_trial
       let search_first_m = search_m
     end
-    * A value beyond twice its side's end value, plus 8 uV at the bracket's slope, means that the
-    * measure is not monotonic. Smaller steps back are allowed, because the decision time of
-    * neighbouring runs scatters, by up to 150 ps in the test bus's second cycle at slow_hot.
-    let search_slope = (search_m_hi - search_m_lo) / (search_hi - search_lo)
-    let search_slack_hi = search_m_hi + search_noise * search_slope
-    let search_slack_lo = abs(search_m_lo) + search_noise * search_slope
-    if search_m > search_m_hi + search_slack_hi | search_m < search_m_lo - search_slack_lo
+    * A value beyond its own side's end value over more than 100 uV of input means that the
+    * measure is not monotonic. Nearer steps back are tolerated, because the test bus's second
+    * cycle decides non-monotonically within a few tens of uV of its threshold at fast_cold.
+    let search_back = 0
+    if search_m > search_m_hi
+      let search_back = search_hi - search_trial
+    end
+    if search_m < search_m_lo
+      let search_back = search_trial - search_lo
+    end
+    if search_back > search_band
       echo "search: the measure at $&search_trial V lies outside its bracket's values, not monotonic"
       let search_ok = 0
       break

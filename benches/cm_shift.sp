@@ -21,10 +21,10 @@ let threshold_low_mv = threshold_mv
 if search_ok = 1
   echo "threshold_0v20_mv = $&threshold_mv"
 end
-* the common mode moves the threshold by far less than the 1 mV bracket
+* The common mode moves the threshold by far less than the 0.5 mV bracket half-width
 let search_cm = 0.35
 let search_center_mv = threshold_low_mv
-let search_span_mv = 1
+let search_span_mv = 0.5
 .endc
 .include benches/threshold.inc
 .control
@@ -35,7 +35,7 @@ if search_ok = 1
 end
 let search_cm = 0.5
 let search_center_mv = threshold_low_mv
-let search_span_mv = 1
+let search_span_mv = 0.5
 .endc
 .include benches/threshold.inc
 .control

@@ -17,7 +17,7 @@ let rising_mv = threshold_mv
 
 * The later searches lie within the hysteresis and the common-mode shift of the first
 let delay_center_mv = rising_mv
-let delay_span_mv = 1
+let delay_span_mv = 0.5
 alterparam q_start=1
 reset
 let search_center_mv = delay_center_mv

@@ -41,13 +41,13 @@ let shift_ok = shift_ok * search_ok
 let quiet_mv = threshold_mv
 let shifts = vector(4)
 
-* Each edge moves the threshold by far less than the 1 mV bracket around the quiet one
+* Each edge moves the threshold by far less than the 0.5 mV bracket half-width around the quiet one
 
 * EDGE AT THE PHI1A FALL, FALLING
 let edge_start = edge_times[0] - 50e-12
 alter vsupply_step pulse = [ 0.03 (-0.03) $&edge_start 100p 100p 1 2 ]
 let search_center_mv = quiet_mv
-let search_span_mv = 1
+let search_span_mv = 0.5
 .endc
 .include benches/threshold.inc
 .control
@@ -58,7 +58,7 @@ let shifts[0] = threshold_mv - quiet_mv
 let edge_start = edge_times[1] - 50e-12
 alter vsupply_step pulse = [ (-0.03) 0.03 $&edge_start 100p 100p 1 2 ]
 let search_center_mv = quiet_mv
-let search_span_mv = 1
+let search_span_mv = 0.5
 .endc
 .include benches/threshold.inc
 .control
@@ -69,7 +69,7 @@ let shifts[1] = threshold_mv - quiet_mv
 let edge_start = edge_times[2] - 50e-12
 alter vsupply_step pulse = [ 0.03 (-0.03) $&edge_start 100p 100p 1 2 ]
 let search_center_mv = quiet_mv
-let search_span_mv = 1
+let search_span_mv = 0.5
 .endc
 .include benches/threshold.inc
 .control
@@ -80,7 +80,7 @@ let shifts[2] = threshold_mv - quiet_mv
 let edge_start = edge_times[3] - 50e-12
 alter vsupply_step pulse = [ (-0.03) 0.03 $&edge_start 100p 100p 1 2 ]
 let search_center_mv = quiet_mv
-let search_span_mv = 1
+let search_span_mv = 0.5
 .endc
 .include benches/threshold.inc
 .control

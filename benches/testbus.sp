@@ -26,7 +26,7 @@ alter vsel_bus pwl = [ 0 $&vdd_value ]
 set search_p = vtbp
 set search_n = vtbn
 let search_center_mv = channel_mv
-let search_span_mv = 1
+let search_span_mv = 0.5
 .endc
 .include benches/threshold.inc
 .control

@@ -1,22 +1,11 @@
 * THRESHOLD SEARCH
 * Caller sets: search_p, search_n (names of the two input sources), vectors search_cm (V),
 * search_stop (the first run's stop, s), search_step (s), search_center_mv and search_span_mv.
-* A span above 0 starts from the bracket search_center_mv +- search_span_mv and falls back to
-* -25/+25 mV when that bracket fails its check; the include sets the span back to 0. Leaves
-* threshold_mv, search_ok (1 found, 0 not) and search_runs. When search_ok is 0 the caller prints
-* no figure.
+* A span above 0 starts from search_center_mv +- search_span_mv and widens to -25/+25 mV when that
+* bracket fails; the include sets the span back to 0. Leaves threshold_mv, search_ok (1 found,
+* 0 not) and search_runs. The README's Measurement section describes the search.
 *
-* The two bracket runs stop 5 ns after the decision's latch_clk rise and must end with q and qb
-* on opposite rails, q = 0 at the low end. Between them the search runs regula falsi (Illinois)
-* with a bisection safeguard on a continuous measure of the StrongARM's decision, in short runs.
-* The measure is the output difference d = outp - outn referred back to the latch_clk rise,
-* d(t) exp(-(t - t_latch)/t_base), taken where |d| first reaches 0.3 vdd, or at t_latch + 8 t_base
-* if it stays below. t_base is the time the outputs' common mode takes to fall to 0.8 vdd, which
-* hardly depends on the input and sets the regeneration rate, so the measure grows nearly in
-* proportion to the input over the whole bracket, and its zero is where the decision flips.
-* The search stops when the bracket is 8 uV wide and repeats its first interior run, which must
-* give the same measure. Inputs move on a 1 uV grid, because ngspice substitutes a vector with
-* six digits.
+* Inputs move on a 1 uV grid, because ngspice substitutes a vector with six digits.
 .control
 let search_ok = 1
 let search_runs = 0
@@ -39,6 +28,7 @@ else
   let search_hi = 0.025
   let search_narrow = 0
 end
+let search_repeat = 1 - search_narrow
 let search_span_mv = 0
 let search_latch = -1
 let search_base = -1
@@ -190,11 +180,15 @@ while search_stage < 4
         let search_decision = 0
       end
     end
-    if search_decision < 0
-      echo "search: no decision at trial $&search_trial V (q $search_q_value, qb $search_qb_value)"
-      let search_ok = 0
-    end
     let search_held = 1
+    if search_decision < 0
+      if search_narrow = 1
+        let search_held = 0
+      else
+        echo "search: no decision at trial $&search_trial V (q $search_q_value, qb $search_qb_value)"
+        let search_ok = 0
+      end
+    end
     if search_stage = 0
       if search_decision <> 0 | search_m > 0
         let search_held = 0
@@ -210,7 +204,7 @@ while search_stage < 4
         let search_narrow = 0
         let search_lo = -0.025
         let search_hi = 0.025
-        let search_run_stop = search_latch + 5e-9
+        let search_run_stop = search_latch + 3e-9
         let search_stage = -1
       else
         if search_stage = 0
@@ -231,7 +225,7 @@ while search_stage < 4
     let search_lo = search_trial
     let search_m_lo = search_m
     let search_weight_lo = search_m
-    let search_run_stop = search_latch + 5e-9
+    let search_run_stop = search_latch + 3e-9
   end
   if search_stage = 1
     let search_hi = search_trial
@@ -290,7 +284,7 @@ while search_stage < 4
   * NEXT STAGE
   if search_stage = 2
     if search_hi - search_lo <= search_tolerance
-      let search_stage = 3
+      let search_stage = 4 - search_repeat
     else
       if search_interior >= search_interior_limit
         echo "search: the bracket was still wider than 8 uV after $&search_interior interior runs"

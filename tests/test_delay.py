@@ -7,11 +7,13 @@ from deck import run_bench
 STANDIN = Path(__file__).resolve().parent / "cases" / "standin_latch.spice"
 
 
+# Known thresholds sit between the search's 1 uV grid points, as the ideal latch stalls the solver
+# on a decision that balances on its edge
 @pytest.mark.parametrize("rise_ns, fall_ns, hysteresis_mv",
                          [(0.7, 0.4, 0.4), (0.4, 0.7, 0.4), (0.7, 0.4, -0.4)])
 def test_delay_takes_the_slower_edge_and_the_hysteresis_size(rise_ns, fall_ns, hysteresis_mv):
     figures, log = run_bench("delay", STANDIN, {
-        "standin_threshold": 0.00111, "standin_hysteresis": hysteresis_mv / 1000,
+        "standin_threshold": 0.0011104, "standin_hysteresis": hysteresis_mv / 1000,
         "standin_rise_delay": rise_ns * 1e-9, "standin_fall_delay": fall_ns * 1e-9})
     assert "delay_ns" in figures, log[-3000:]
     assert abs(figures["delay_ns"] - max(rise_ns, fall_ns)) < 0.02
@@ -19,7 +21,7 @@ def test_delay_takes_the_slower_edge_and_the_hysteresis_size(rise_ns, fall_ns, h
 
 
 # An overdrive of half the intended 2 mV leaves a threshold of 4 mV undecided from either side
-@pytest.mark.parametrize("threshold_mv", [4.0, -4.0])
+@pytest.mark.parametrize("threshold_mv", [4.0004, -4.0004])
 def test_overdrive_is_two_millivolts_beyond_a_large_threshold(threshold_mv):
     figures, log = run_bench("delay", STANDIN, {
         "standin_threshold": threshold_mv / 1000, "standin_hysteresis": 0,

@@ -141,7 +141,7 @@ def test_every_search_sets_its_bracket_and_only_the_first_is_wide():
         span = [line for line in before if line.startswith("let search_span_mv = ")]
         assert center and span, before
         spans.append(float(span[-1].split(" = ")[1]))
-    assert spans == [0.0, 1.0, 1.0, 1.0]
+    assert spans == [0.0, 0.5, 0.5, 0.5]
     assert text.count("let search_center_mv = model_first_mv") == len(COMPARED)
 
 

@@ -52,8 +52,8 @@ def test_search_prints_nothing_without_a_decision():
 
 
 # Known thresholds sit between the search's 1 uV grid points. The 0.35 and 0.5 V searches start
-# within 1 mV of the 0.2 V threshold, which holds for the small slope and fails for the large one.
-@pytest.mark.parametrize("slope", [0.0105, -0.0105, 0.0021])
+# within 0.5 mV of the 0.2 V threshold, which holds for the small slope and fails for the large one.
+@pytest.mark.parametrize("slope", [0.0105, -0.0105, 0.0011])
 def test_common_mode_shift_takes_the_spread_either_way(slope):
     figures, log = run_bench("cm_shift", STANDIN, {"standin_threshold": 0.0011024, "standin_slope": slope})
     assert abs(figures["threshold_0v20_mv"] - (1.1024 - 0.15 * slope * 1000)) < 0.002, log[-2000:]

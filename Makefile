@@ -32,9 +32,15 @@ flow:
 	$(PYTHON) benches/flow.py
 
 # The drawn core, and its LVS schematic with the three blocks in one file
+# The kit's PCell library writes its preprocessed modules into the temporary folder under fixed
+# names, so builds that run side by side (the planted faults) each get their own folder. KLayout
+# reports such a failure without an exit status, so the GDS is removed first and must be written.
 layout:
-	mkdir -p build/gds build/lvs
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/comparator_core.py
+	rm -rf build/gds/comparator_core.gds build/layout_tmp
+	mkdir -p build/gds build/lvs build/layout_tmp
+	TMPDIR=$(CURDIR)/build/layout_tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+		$(KLAYOUT) -zz -r layout/comparator_core.py
+	test -f build/gds/comparator_core.gds
 	cat $(CORE_BLOCKS) > build/lvs/comparator_core.spice
 
 # Own measurement of LU.b and wide-metal spacing on the core

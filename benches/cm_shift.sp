@@ -7,7 +7,7 @@ cm_shift: threshold at 0.2, 0.35 and 0.5 V input common mode
 .control
 set search_p = vinp
 set search_n = vinn
-let search_stop = 11e-9
+let search_stop = 9.5e-9
 let search_step = 100e-12
 let shift_ok = 1
 let search_cm = 0.2

@@ -7,7 +7,7 @@ delay: latch clock to q at 2 mV beyond the threshold, from both latch states
 .control
 set search_p = vinp
 set search_n = vinn
-let search_stop = 11e-9
+let search_stop = 9.5e-9
 let search_step = 100e-12
 let delay_ok = 1
 let vdd_value = @vsupply[dc]

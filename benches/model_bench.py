@@ -162,7 +162,7 @@ def deck_text(header, netlist, searches, record=False):
     deck += blocks("point", FIT_COMMON_MODES_V, (-SWING_V, 0.0, SWING_V))
     if searches:
         deck += control(["set search_p = vinp", "set search_n = vinn",
-                         "let search_stop = 11e-9", "let search_step = 100e-12"])
+                         "let search_stop = 9.5e-9", "let search_step = 100e-12"])
         deck += search(LATCH_COMMON_MODE_V)
         deck += control(["let model_first_mv = threshold_mv", "let model_vd = vector(1)",
                          "let model_vd[0] = threshold_mv / 1000"])

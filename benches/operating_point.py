@@ -46,7 +46,7 @@ def nodeset_text(nodes, source):
     if missing:
         raise ValueError(f"the solution has no nodes of {', '.join(missing)}")
     lines = [f"* Written by benches/operating_point.py from {source}",
-             "* Newton starts from these guesses, where gmin stepping from a flat start took up to 1.5 s.",
+             "* Newton starts from these guesses, where gmin stepping from a flat start took up to 1.3 s.",
              "* It can need more than the default 100 iterations at slow_cold.",
              ".option noopiter=0 itl1=300"]
     lines += [f".nodeset v({name})={nodes[name]}" for name in kept]

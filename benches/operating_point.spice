@@ -1,5 +1,5 @@
 * Written by benches/operating_point.py from the last operating point of the offset bench at typical, mismatch sample 1, extracted core
-* Newton starts from these guesses, where gmin stepping from a flat start took up to 1.5 s.
+* Newton starts from these guesses, where gmin stepping from a flat start took up to 1.3 s.
 * It can need more than the default 100 iterations at slow_cold.
 .option noopiter=0 itl1=300
 .nodeset v(xdut.xcore.bn)=0.350232

@@ -8,7 +8,7 @@ supply: threshold under 60 mVpp supply edges at four instants of the decision
 set search_p = vinp
 set search_n = vinn
 let search_cm = 0.35
-let search_stop = 11e-9
+let search_stop = 9.5e-9
 let search_step = 50e-12
 let search_center_mv = 0
 let search_span_mv = 0

@@ -10,7 +10,7 @@ let vdd_value = @vsupply[dc]
 set search_p = vinp
 set search_n = vinn
 let search_cm = 0.35
-let search_stop = 61e-9
+let search_stop = 59.5e-9
 let search_step = 100e-12
 let search_center_mv = 0
 let search_span_mv = 0

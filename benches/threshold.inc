@@ -14,7 +14,7 @@ let search_vdd = @vsupply[dc]
 let search_level = 0.3 * search_vdd
 let search_jump = 2 * search_level
 let search_floor = 0.8 * search_vdd
-let search_tolerance = 8e-6
+let search_tolerance = 10e-6
 let search_grid = 1e-6
 let search_least_step = 2e-6
 let search_band = 100e-6
@@ -287,7 +287,7 @@ while search_stage < 4
       let search_stage = 4 - search_repeat
     else
       if search_interior >= search_interior_limit
-        echo "search: the bracket was still wider than 8 uV after $&search_interior interior runs"
+        echo "search: the bracket was still wider than 10 uV after $&search_interior interior runs"
         let search_ok = 0
         break
       end

@@ -148,6 +148,9 @@ Outside CI:
 - `make records` draws the model's records and the datasheet's curves (below) into doc/.
 - `make logic`, `make flow` and `make netlist` run the control logic's Icarus benches, take it
   through the kit's OpenROAD flow, and write its kit-cell netlist for ngspice.
+- `make kickback` runs the input kickback deck at typical for the datasheet.
+- `make operating_point` writes benches/operating_point.spice, the search benches' starting
+  guesses, from a run of the offset bench at typical.
 
 The project needs these tools on the machine: ngspice, KLayout with its Python module, Magic and
 Netgen, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Icarus Verilog, the IHP
@@ -175,12 +178,41 @@ sign-off command. The records install matplotlib into build/venv. Only a run who
 
 ## Measurement
 
-The threshold is the differential input at which q flips, found by bisection in the deck's control
-block. The search checks its bracket at -25 and +25 mV, runs twelve bisection steps (12 uV), repeats
-its first step at the end, and prints no figure if a transient stops early, an output is off the
-rails or a check fails. Each step starts from the operating point with the trial input applied and
-q held at 0, decides at the first clock fall and stops 5 ns after latch_clk rises. The test-bus
-bench runs two cycles a step on both paths and counts the second.
+The threshold is the differential input at which q flips. The search (benches/threshold.inc) runs
+in the deck's control block, and every run starts from the operating point with the trial input
+applied and q held at 0, and decides at the first clock fall. The test-bus bench runs two cycles a
+run on both paths and counts the second.
+
+- Two bracket runs at -25 and +25 mV go 3 ns past the latch_clk rise and must end with q = 0 and
+  q = 1 on the rails.
+- Between them the search runs regula falsi (Illinois) with a bisection safeguard on a continuous
+  measure of the StrongARM's decision, in short runs that stop 8 t_base after the latch_clk rise.
+  t_base is the time the outputs' common mode takes to fall to 0.8 vdd, about 90 ps at fast_cold
+  and 270 ps at slow_hot, and it hardly depends on the input. The measure is outp - outn referred
+  back to the latch_clk rise, d(t)·exp(-(t - t_latch)/t_base), taken where |d| first reaches 0.3 vdd
+  or at 8 t_base if it stays below. Since t_base also sets the regeneration rate, the measure grows
+  nearly in proportion to the input over the whole bracket, and its zero is where the decision
+  flips.
+- The search stops at a bracket of 10 uV and prints the interpolated zero. A bracket run that does
+  not decide, a transient that stops early, a measure that falls back beyond its own bracket end
+  over more than 100 uV of input (not monotonic), or 20 interior runs without convergence leave no
+  figure.
+- The first search of every deck repeats its first interior run, which must give the same measure,
+  because the mismatch draw must not change between runs.
+- Later searches of the same sample (cm_shift at 0.35 and 0.5 V, supply with its four edges, the
+  test-bus path, delay from q = 1 and at the second common mode, and the model's compared points)
+  start from a bracket of 0.5 mV either side of the first threshold, and widen to -25 and +25 mV
+  when that bracket does not hold.
+- Inputs move on a 1 uV grid, because ngspice substitutes a vector into a source with six digits.
+
+A wide search takes six to nine runs and a narrow one four to six, against fifteen runs of the
+bisection that it replaced (twelve steps over 50 mV to 12 uV, with the bracket and a repeated step).
+The search benches include benches/operating_point.spice, starting guesses for Newton at every node
+of the phase generator, the SR latch, the load flip-flops and the core's labelled nets, which
+benches/operating_point.py writes from a run log (`make operating_point`). gmin stepping from a flat
+start took 0.25 to 1.3 s of every run, and it failed at typical on about one run in eight. A guess
+that no longer fits after a circuit or layout change falls back to gmin stepping, so it costs time,
+never a figure.
 
 The function benches judge the held outputs as well as the decision. A cycle counts as wrong when
 q or qb crosses mid-supply more than once, or when an output that keeps its level leaves its rail

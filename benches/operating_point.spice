@@ -2,8 +2,8 @@
 * Newton starts from these guesses, where gmin stepping from a flat start took up to 1.3 s.
 * It can need more than the default 100 iterations at slow_cold.
 .option noopiter=0 itl1=300
-.nodeset v(xdut.xcore.bn)=0.350232
-.nodeset v(xdut.xcore.bp)=0.34977
+.nodeset v(xdut.xcore.bn)=0.350285
+.nodeset v(xdut.xcore.bp)=0.349718
 .nodeset v(xdut.xcore.pre_n)=0.883782
 .nodeset v(xdut.xcore.pre_p)=0.886819
 .nodeset v(xdut.xcore.tn)=0.431285
@@ -16,7 +16,7 @@
 .nodeset v(xdut.xphase.bus_stack)=1.04241
 .nodeset v(xdut.xphase.chan_b)=3.12023e-07
 .nodeset v(xdut.xphase.chan_stack)=1.69364e-07
-.nodeset v(xdut.xphase.delay)=1.4086e-06
+.nodeset v(xdut.xphase.delay)=1.31261e-06
 .nodeset v(xdut.xphase.delay_b)=1.2
 .nodeset v(xdut.xphase.delay_buf)=1.17566e-07
 .nodeset v(xdut.xphase.latch_b)=1.2

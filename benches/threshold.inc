@@ -89,7 +89,7 @@ while search_stage < 4
 
   * RUN
   if search_full = 0
-    let search_run_stop = search_latch + 8 * search_base + 50e-12
+    let search_run_stop = search_latch + 6 * search_base + 50e-12
   end
   destroy all
   let search_runs = search_runs + 1
@@ -130,7 +130,7 @@ while search_stage < 4
   let search_latch_now = $search_latch_value
   let search_base_now = $search_base_value
   if search_latch_now > 0 & search_base_now > 0
-    let search_cap = search_latch_now + 8 * search_base_now
+    let search_cap = search_latch_now + 6 * search_base_now
     if search_end >= search_cap
       let search_gap = v(xdut.outp) - v(xdut.outn)
       let search_forced = abs(search_gap) + $&search_jump * (time ge $&search_cap)

@@ -233,6 +233,49 @@ Vector of length one in the model bench
    value without an error. Fix: the block runs read such a vector whole, and the bench checks that
    the latch point ran at the latch's common mode and at the threshold found, which it did not.
 
+Operating points without gmin stepping
+   gmin stepping failed on about one run in eight at typical and then took over a second, so the
+   first cut of the faster search sent every operating point straight to source stepping. At
+   slow_cold source stepping failed on every run, and 21 of the 30 offset samples there gave no
+   figure (offset bench, extracted core). Fix: gmin stepping stays, and the search benches start
+   Newton from written guesses (benches/operating_point.spice), which converge at every corner
+   with up to 300 iterations.
+
+Forced crossing read inside the last step
+   The search's measure forces a crossing at the cap time when the outputs have not parted by
+   0.3 vdd, and the first cut read the output difference where ngspice interpolated that crossing.
+   That point can lie anywhere in the last step before the cap, up to 100 ps early, so two runs 20
+   uV apart gave measures in the wrong order and the search stopped as not monotonic (offset bench,
+   fast_cold sample 8, extracted core). Fix: a crossing short of the level is read at the cap
+   itself.
+
+Non-monotonic decision in the test bus's second cycle
+   The test-bus bench decides in the second of two cycles, after the first cycle's decision at the
+   same input has moved charge through the bus. Within a few tens of uV of the threshold that
+   decision is not monotonic: at fast_cold, sample 6, the bus path gave q = 0, 1, 0, 0, 1, 1 at
+   -1.19, -1.17, -1.15, -1.13, -1.11 and -1.09 mV (full runs, extracted core). The search rejected
+   the channel search of sample 1 there as not monotonic. Fix: a step back of the measure counts
+   only beyond 100 uV of input, far above this band and far below the 2.5 mV at which the
+   non-monotonic stand-in is caught. The bisection and the new search land on different crossings
+   of that band, 58 uV apart on sample 6, which the README's comparison lists.
+
+Known threshold on the input grid
+   A stand-in test of the delay bench placed the falling threshold at exactly 1.31 mV, a point of
+   the search's 1 uV grid, and the search ran there. The ideal latch balanced on its edge and the
+   transient stopped with "timestep too small". Fix: the known thresholds sit between grid points,
+   as those of the other search tests already did.
+
+Sign-off run
+------------
+
+Layout builds that collided
+   The three planted faults of the core rebuild the layout side by side, and the kit's PCell library
+   writes its preprocessed modules into the temporary folder under fixed names. In one run a build
+   lost its file, KLayout reported the error but exited with status 0, and the fault check
+   simulated the previous, clean layout, so strongarm_reset was not caught and the run failed.
+   Fix: every build gets its own temporary folder under build/, and make layout removes the GDS
+   first and fails when none is written.
+
 Control logic
 -------------
 

@@ -186,11 +186,11 @@ run on both paths and counts the second.
 - Two bracket runs at -25 and +25 mV go 3 ns past the latch_clk rise and must end with q = 0 and
   q = 1 on the rails.
 - Between them the search runs regula falsi (Illinois) with a bisection safeguard on a continuous
-  measure of the StrongARM's decision, in short runs that stop 8 t_base after the latch_clk rise.
+  measure of the StrongARM's decision, in short runs that stop 6 t_base after the latch_clk rise.
   t_base is the time the outputs' common mode takes to fall to 0.8 vdd, about 90 ps at fast_cold
   and 270 ps at slow_hot, and it hardly depends on the input. The measure is outp - outn referred
   back to the latch_clk rise, d(t)·exp(-(t - t_latch)/t_base), taken where |d| first reaches 0.3 vdd
-  or at 8 t_base if it stays below. Since t_base also sets the regeneration rate, the measure grows
+  or at 6 t_base if it stays below. Since t_base also sets the regeneration rate, the measure grows
   nearly in proportion to the input over the whole bracket, and its zero is where the decision
   flips.
 - The search stops at a bracket of 10 uV and prints the interpolated zero. A bracket run that does

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any design work by reviewers who saw only the specification and the plan.
 Their findings, each with a failing case worked by hand, are kept below with the fix that the plan
 took and the run that now covers it. A second reading of the plan later added case S1, a review of
-the first circuit cases C1 to C4, and a review of the plan for the drawn core cases D1 to D5.
+the first circuit cases C1 to C4, a review of the plan for the drawn core cases D1 to D5, a review
+of the finished comparator cases E1 to E4, and a review of the plan for the offset trim cases T1
+to T5.
 
 Findings of the first review
 ----------------------------
@@ -229,3 +231,106 @@ Review of the plan for the drawn core
        4 wrong decisions at typical (signoff faults check, extracted core).
      - faults phi1a_width_function and phi1a_width_systematic of signoff/comparator.toml
 
+
+Review of the comparator as specified
+-------------------------------------
+
+A clean-clone CI run of the finished comparator was read and timed, together with the model, its
+bench and the configuration. Four cases were found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E1
+     - model_agreement could not fail for a wrong charge-injection law, because e_s and Vos_pre were
+       read at each compared common mode and Vos_latch at the transistors' own threshold at 0.35 V,
+       so the model reproduced what it was given (0.018 mV).
+     - false pass of the model row
+     - The model takes block figures at 0.2 and 0.5 V only and predicts the threshold at 0.25, 0.35
+       and 0.45 V. e_s follows a charge law, e_0 plus the alpha difference times the bottom plates'
+       common-mode step after the S3 short, Vos_latch comes from the threshold at 0.2 V, and alpha,
+       A and Vos_pre are interpolated. error_mv is now 0.001 to 0.033 mV (model bench, extracted core,
+       four corners, samples 1 to 3), worst at fast_cold sample 2.
+     - model_agreement (model bench, four corners, samples 1 to 3)
+   * - E2
+     - The model's supply coupling was static and gave 0.023 mV against the supply bench's
+       0.134 mV, because it left out the edge's kick into the floating plates and the latch.
+     - the model did not cover supply coupling
+     - A record run takes each term's change under each of the supply bench's four edges from pairs
+       of block runs around the threshold. On typical sample 1 the model gives 0.129 mV at its worst
+       edge against the supply bench's 0.127 mV, and every edge within 17%.
+     - datasheet record (make records)
+   * - E3
+     - The model's noise counted the S3 loop twice, 0.363 against the noise bench's 0.282 mV.
+     - estimate inconsistent
+     - The model adds the sampled kT/(C+Cp) to the noise bench's hold and latch shares, and no
+       longer adds the loop's kT/Cs, which the hold share holds as the preamp passes it: 0.271
+       against 0.283 mV at typical, 125 C.
+     - datasheet record (make records)
+   * - E4
+     - A clean-clone CI run took 451 CPU-minutes on one 8-core machine, about 225 minutes on 2 cores,
+       past CI's 120-minute stop.
+     - blocks landing on a 2-core machine
+     - The search runs regula falsi on a continuous measure of the StrongARM's decision in short
+       runs, later searches of a sample start within 0.5 mV of its first threshold, Newton starts
+       from written guesses, and the stand-in tests load no kit model. On one machine the run fell
+       from E4_BEFORE to E4_AFTER CPU-minutes, with every row, sample and corner kept.
+     - README run time, before and after on one machine
+
+Review of the plan for the offset trim
+--------------------------------------
+
+The plan for the self-calibrated offset trim was reviewed before any of it was built, and T1 was
+tried on the schematic. The trim is not built yet, so the runs named below are those that will
+cover each case once it is, and none of them has run with a trim.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - A trim as split top-plate reset levels lands the differential reset charge of a 300 mV
+       overload on two nodes that recover only through the trim resistor: 399 uV of residue against
+       5.7 uV (1 kOhm and 1 pF a side, schematic, slow_cold, overload bench).
+     - breaks overload_residue
+     - The trim is a current steered between the preamp's load nodes, and S2 stays on the shared
+       vcm.
+     - overload_residue, which will run with the trim in the core
+   * - T2
+     - A plain successive approximation leaves a residual of up to one step, 0.39 to 0.52 mV with
+       6 bits, and a calibration at vcm adds the common-mode shift, so a 0.5 mV residual row fails
+       on about one sample in ten.
+     - breaks the residual row
+     - 7 bits, a final decision between the last two codes, and calibration on the channel's own
+       common mode and source through S1c.
+     - trim_residual (trim bench, 6 samples a corner)
+   * - T3
+     - Benches that take tp = tn = vcm at rest, and a model that adds a trim term already inside
+       e_s, would break with split reset levels.
+     - breaks noise, overload_residue, model_agreement
+     - Removed with T1. The reset level stays shared, and the model counts the trim in one term.
+     - noise, overload_residue and model_agreement with the trim in the core
+   * - T4
+     - The trim's rows as first planned add about 2,900 CPU-seconds to a run that was already past
+       the stop on 2 cores.
+     - blocks landing
+     - The run's cost is cut first (E4). The trim search starts from a 1 mV bracket after the
+       calibration, the steps come from operating points, and the calibration run uses kit cells
+       or d_cosim as the cost decides.
+     - README run time
+   * - T5
+     - With split reset levels the reset voltages pass 0.51 V at slow_cold at the code extremes.
+     - margin risk
+     - Removed with T1.
+     - none needed

@@ -63,13 +63,13 @@ The datasheet (doc/datasheet.md) gives each row with its margin and source.
 | offset_sigma | at most 5 mV | 2.49 mV (2.18 to 2.49) | offset, fast_cold, 30 samples | met |
 | offset_sigma_stretch | 3 mV | 2.49 mV | offset, fast_cold, 30 samples | met (stretch) |
 | delay | at most 3 ns | 1.86 ns (1.51 at slow_cold) | delay, slow_hot | met |
-| hysteresis (printed) | none | 0.061 mV | delay, slow_hot | printed |
-| cm_shift | at most 1.5 mV | 0.134 mV | cm_shift, fast_cold sample 5 | met |
-| supply_shift | at most 2 mV | 0.134 mV | supply, slow_hot sample 1 | met |
-| testbus_agreement | at most 0.5 mV | 0.293 mV | testbus, fast_cold sample 5 | met |
+| hysteresis (printed) | none | 0.054 mV | delay, slow_hot | printed |
+| cm_shift | at most 1.5 mV | 0.121 mV | cm_shift, fast_cold sample 5 | met |
+| supply_shift | at most 2 mV | 0.137 mV | supply, slow_hot sample 1 | met |
+| testbus_agreement | at most 0.5 mV | 0.291 mV | testbus, fast_cold sample 5 | met |
 | noise | at most 0.8 mV | 0.322 mV (0.197 sampled, 0.207 hold, 0.149 latch) | noise, fast_cold at 125 C | met |
 | power | at most 200 uW | 143 uW | power, typical | met |
-| model_agreement | at most 0.5 mV | 0.018 mV | model, fast_cold sample 2 | met |
+| model_agreement | at most 0.5 mV | 0.033 mV, predicted at 0.25, 0.35 and 0.45 V | model, fast_cold sample 2 | met |
 | logic_bench | 0 failed checks | 0 | logic (Icarus bench and reset test) | met |
 | logic_setup_slack | at least 0 ns | 9.63 ns | flow, worst of the slow and fast Liberty corners | met |
 | logic_hold_slack | at least 0 ns | 0.111 ns | flow, worst of the slow and fast Liberty corners | met |
@@ -91,7 +91,7 @@ schematic runs of the same benches, before the core was drawn.
 | alpha (noise bench, AC, at 125 C) | 0.73 to 0.77 | 0.67 to 0.71 |
 | offset sigma | 2.24 to 2.34 mV | 2.18 to 2.49 mV |
 | delay at slow_hot, half the overdrive (see below) | 1.30 ns | 2.14 ns |
-| testbus_agreement | 0.34 mV | 0.293 mV |
+| testbus_agreement | 0.34 mV | 0.291 mV |
 | noise at fast_cold, 125 C | 0.403 mV | 0.322 mV |
 
 The delay grew because outp, outn and the StrongARM's inner nodes carry 20 to 35 fF more of wiring
@@ -205,12 +205,12 @@ run on both paths and counts the second.
   when that bracket does not hold.
 - Inputs move on a 1 uV grid, because ngspice substitutes a vector into a source with six digits.
 
-A wide search takes six to nine runs and a narrow one four to six, against fifteen runs of the
+A wide search takes 7.3 runs on average and a narrow one 4.3, against fifteen runs of the
 bisection that it replaced (twelve steps over 50 mV to 12 uV, with the bracket and a repeated step).
 The search benches include benches/operating_point.spice, starting guesses for Newton at every node
 of the phase generator, the SR latch, the load flip-flops and the core's labelled nets, which
 benches/operating_point.py writes from a run log (`make operating_point`). gmin stepping from a flat
-start took 0.25 to 1.3 s of every run, and it failed at typical on about one run in eight. A guess
+start took 0.25 to 1.2 s of every run, and it failed at typical on about one run in eight. A guess
 that no longer fits after a circuit or layout change falls back to gmin stepping, so it costs time,
 never a figure.
 
@@ -308,7 +308,7 @@ header and netlist (extracted core, schematic phase generator, bias and SR latch
 ngspice run holds every block run and threshold search of the sample, so every figure comes from
 the same mismatch draw. The block runs sit at the fit points. The first search runs at 0.2 V from
 -25 and +25 mV and is followed by the block run at its threshold. The searches at 0.25, 0.35 and
-0.45 V start from a bracket of 1 mV either side of that first threshold, since the threshold moves
+0.45 V start from a bracket of 0.5 mV either side of that first threshold, since the threshold moves
 by far less than that over the range, and widen to -25 and +25 mV when the bracket fails its check.
 The bench prints each term, the law's coefficients, the model's and the transistors' thresholds at
 the compared points, and error_mv, the largest difference among them. At nominal it runs no search
@@ -317,12 +317,12 @@ systematic_offset. The bench exits non-zero on a missing or garbled record, a fa
 latch run that was not at its threshold, a record at a common mode where none belongs, or a step
 that does not move between the fit points.
 
-On mismatch samples 1 to 3 at the four corners (model bench, extracted core) error_mv is 0.0008 to
-0.0264 mV, worst at typical sample 2, and the systematic offset at nominal is 0.079 to 0.116 mV.
-When the model still read e_s and Vos_pre at the compared points and Vos_latch at 0.35 V, the same
-samples gave 0.001 to 0.018 mV. The figure rose because the model now predicts. Its largest errors
-(0.024 to 0.026 mV, sample 2) grow towards 0.45 V, where the model's threshold falls with the common
-mode and the transistors' rises. We have not traced which term carries this; a Vos_latch that moves
+On mismatch samples 1 to 3 at the four corners (model bench, extracted core, the CI run of Run time)
+error_mv is 0.0012 to 0.0328 mV, worst at fast_cold sample 2, and the systematic offset at nominal
+is 0.079 to 0.116 mV. When the model still read e_s and Vos_pre at the compared points and Vos_latch
+at 0.35 V, the same samples gave 0.001 to 0.018 mV. The figure rose because the model now predicts.
+Its largest errors (0.017 to 0.033 mV, sample 2 at every corner) grow towards 0.45 V, where the
+model's threshold falls with the common mode and the transistors' rises. We have not traced which term carries this; a Vos_latch that moves
 with the common mode, left out below, would.
 
 ### Supply coupling and noise
@@ -409,32 +409,82 @@ schematic and the layout script together and are rebuilt by `make layout`:
 
 ## Run time
 
-One threshold search takes 25.8 s at typical on one core of this machine on the extracted core
-(15 transients, offset bench, 50 ps print step, other work on the machine), against 16.4 s on the
-schematic. A 100 ps print step cut a search by about 20% and left the thresholds of three samples
-and one test-bus difference unchanged to the microvolt, so the searches use it (the supply bench
-keeps 50 ps for its 100 ps edges). The whole run did not get shorter with it, though: the spec group
-of `signoff run signoff/comparator.toml` took 1,850 s with 50 ps and 1,901 s with 100 ps, each on
-this machine's 8 cores. A 3 ns stop after latch_clk instead of 5 ns left a slow_hot search with no
-decision near the threshold, so the stop stays at 5 ns. Saving only q, qb, vdd and latch_clk made
-a search no faster (27.6 and 31.3 s with every node saved, 32.0 and 41.3 s with four, run one after
-the other on this machine). Each of the 15 transients of a search spends about 0.7 s on its
-operating point and 1.1 to 1.7 s on the 9.4 ns that follow.
+Both runs below are `.ci/run` in a fresh clone with ../shared beside it and an empty HOME, timed
+with `time` on the same machine in one session: 8 cores (AMD EPYC, one thread a core). CPU minutes
+are user plus sys. Single-thread experiments ran beside the run of 771e153 for part of its time,
+which lengthens its wall time more than its CPU minutes.
 
-The model bench adds three searches and ten short runs to every sample: about 110 s a sample at
-typical on one core, 190 s for its twelve samples on six cores. The flow bench takes about 40 s and
-the logic bench under a second. function_long, now with cmp_ctrl in kit cells and four more
-cycles, takes about 5.5 minutes at typical and runs beside the searches.
+| Commit | Wall | CPU | Verdicts |
+|---|---|---|---|
+| 771e153, before | 35.5 min | 232.4 CPU-min (231.2 user, 1.2 sys) | comparator and core SIGNOFF PASS |
+| FINAL_COMMIT, after | FINAL_WALL | FINAL_CPU | comparator and core SIGNOFF PASS |
 
-The whole CI run (`.ci/run` in a fresh clone with ../shared beside it and an empty HOME: installs,
-tests of the measurement code, layout and rule check, then `signoff run` on both configurations)
-took 1,645 s, about 27 minutes, on this machine's 8 cores with nothing else running, and ended in
-`SIGNOFF PASS` for both configurations (commit ddb5ee0; the spec group of the comparator took
-1,330 s and its faults check 90 s). It is the run that the results above and the datasheet name.
-The earlier run with the drawn core but without the model, the logic and the flow took 2,127 s
-with other work on the machine.
+The run after takes FINAL_PCT of the CPU of the run before, on the same rows, samples and corners,
+with every planted fault still caught. On a machine with 2 cores its CPU minutes come to about
+FINAL_HALF minutes of wall time, inside CI's 120. The results above and the datasheet name this run.
 
-We did not narrow the search window. The search must first check -25 and +25 mV, so a window of
-3 mV around a first estimate saves three bisection steps and costs two more bracket checks, one
-transient of fifteen. A machine with 2 cores would take about four times as long as this one,
-close to CI's 120 minutes; the searches' count is set by the locked rows' samples and corners.
+Where the time went, as the sum of each run's wall time (one thread a run, eight side by side, so
+the figures also carry some contention), in seconds:
+
+| Bench | Runs | Before | After | Transients before | Transients after |
+|---|---|---|---|---|---|
+| offset | 120 | 3,243 | 1,085 | 1,800 | 870 |
+| testbus | 24 | 3,628 | 1,214 | 720 | 298 |
+| supply | 16 | 2,616 | 547 | 1,216 | 407 |
+| cm_shift | 24 | 1,878 | 465 | 1,080 | 374 |
+| model | 16 | 1,263 | 468 | | |
+| delay | 2 | 294 | 118 | | |
+| function_long, function, noise, power, overload, flow | 15 | 795 | 676 | | |
+
+The tests of the measurement code took 750 CPU-seconds at 771e153, with other work beside them,
+and take 170 now, with the new search's own tests (`python3 -m pytest -q -n 8 tests`). One of
+them, which runs function_long with cmp_ctrl's kit-cell netlist, alone takes 143 s, so their wall
+time fell only from 297 s to 146 s.
+
+What was tried, with its measured effect (offset bench unless named, extracted core):
+
+- The continuous measure and regula falsi take 7.3 transients a search on average instead of 15,
+  and the narrow searches 4.3. An offset sample took 25 to 29 s before and 8 to 10 s after, by
+  corner (the two runs above).
+- Narrow brackets for the later searches of a sample: included in the figures above.
+- Starting guesses for Newton (benches/operating_point.spice): the operating point with its first
+  0.2 ns fell from 0.25 to 1.2 s to 0.13 to 0.34 s a run, and the search benches' CPU by 15%
+  (4,738 to 4,045 CPU-seconds for offset, cm_shift, supply, testbus and delay, together with a stop
+  at an 8 instead of 4 uV bracket and the measure at 8 instead of 10 t_base). Skipping gmin stepping instead failed every
+  operating point at slow_cold. A larger gmin factor (100) saved 1.5% and was not kept.
+- Reading the measure 6 t_base instead of 8 t_base after latch_clk saved 11% of the offset bench
+  at slow_hot and fast_cold (12 samples each), and moved its thresholds by 3.5 uV rms against a
+  reference run, against 2.4 uV rms at 8 t_base.
+- reltol 1e-3 instead of 1e-4 ran a search in about 60% of the time, but moved thresholds by up to 19 uV
+  against reltol 1e-5 (slow_hot sample 2; 1e-4 moved it by 0.1 uV), so every run keeps 1e-4.
+- The print step (100, 250 and 500 ps on the test-bus channel search, typical sample 1) changed
+  its CPU by less than 12%: the solver's step is set by its error control, not by the print step.
+- Stand-ins of the fixture's kit cells and of cmp_ctrl let the tests load no kit model where they
+  do not need one (kept).
+
+Every figure that the spec group prints was compared sample for sample with the run of 771e153.
+The figures of function, function_long, noise, power and overload are equal to every printed
+digit, delay_ns moved by 0.04% at most, and the model's figures changed as its repair intended
+(Model). Of the 386 threshold figures (offset, cm_shift, supply, testbus and delay's hysteresis),
+383 lie within 15 uV:
+
+| Bench | Figures | rms difference | Largest |
+|---|---|---|---|
+| offset | 120 | 5.4 uV | 30.7 uV, fast_cold sample 21 |
+| cm_shift | 96 | 5.1 uV | 13.5 uV |
+| supply | 96 | 4.2 uV | 9.7 uV |
+| testbus | 72 | 9.0 uV | 59.1 uV, fast_cold sample 6, bus path |
+| delay (hysteresis) | 2 | 7.4 uV | 8.1 uV |
+
+The three beyond 15 uV are at fast_cold. There the solver's own error at reltol 1e-4 reaches the
+size of the difference: against a reference run of the offset, cm_shift and supply benches at
+fast_cold with reltol 1e-5 (75 figures), the search before differs by 6.3 uV rms and 20.8 uV at
+most, and the search after by 5.6 uV rms and 16.4 uV at most. On sample 21 the reference gives
+0.8294 mV, the search before 0.8118 mV and the search after 0.8425 mV. The test-bus figure of
+sample 6 is of another kind. Its second-cycle decision is not monotonic within a few tens of uV of
+the threshold (q = 0, 1, 0, 0, 1, 1 at -1.19 to -1.09 mV in steps of 20 uV), so the bisection and
+the new search land on two crossings of that band, -1.178 and -1.119 mV. Neither row moves
+materially: testbus_agreement reads 0.291 mV against 0.293 mV.
+
+The search still must check its bracket, so a dead comparator gives no figure, and the threshold
+benches keep reltol 1e-4 and their print steps.

@@ -67,16 +67,16 @@ core as well, which is the stricter test. The margin is the distance to the limi
 | Offset sigma before trim | at most 5 mV | 2.49 mV | fast_cold (2.18 to 2.49 over the corners) | 2.51 mV | extracted core, 30 mismatch samples a corner | offset |
 | Offset sigma, stretch | 3 mV | 2.49 mV | fast_cold | 0.51 mV | extracted core, 30 samples a corner | offset |
 | Delay, latch_clk to q at 2 mV beyond the threshold | at most 3 ns | 1.86 ns | slow_hot (1.51 at slow_cold) | 1.14 ns | extracted core, both edges at 0.2 and 0.5 V after 300 mV of the other sign | delay |
-| Threshold shift over 0.2 to 0.5 V common mode | at most 1.5 mV | 0.134 mV | fast_cold, sample 5 of 6 | 1.37 mV | extracted core, mismatch samples | cm_shift |
-| Threshold shift under a 60 mVpp supply square wave | at most 2 mV | 0.134 mV | slow_hot, sample 1 of 4 | 1.87 mV | extracted core, edges at four phases, mismatch samples | supply |
+| Threshold shift over 0.2 to 0.5 V common mode | at most 1.5 mV | 0.121 mV | fast_cold, sample 5 of 6 | 1.38 mV | extracted core, mismatch samples | cm_shift |
+| Threshold shift under a 60 mVpp supply square wave | at most 2 mV | 0.137 mV | slow_hot, sample 1 of 4 | 1.86 mV | extracted core, edges at four phases, mismatch samples | supply |
 | Input-referred noise at 125 C | at most 0.8 mV rms | 0.322 mV | fast_cold at 125 C | 0.478 mV | estimate from .noise of three frozen phases plus sampled kT/C, extracted core | noise |
 | Supply power at 20 MS/s, bias current included | at most 200 uW | 143 uW | typical | 57 uW | extracted core, average over 10 cycles | power |
-| Test-bus offset against channel offset | at most 0.5 mV | 0.293 mV | fast_cold, sample 5 of 6 | 0.207 mV | extracted core, mismatch samples | testbus |
-| Hysteresis (printed, no limit) | none | 0.061 mV | slow_hot | | extracted core | delay |
+| Test-bus offset against channel offset | at most 0.5 mV | 0.291 mV | fast_cold, sample 5 of 6 | 0.209 mV | extracted core, mismatch samples | testbus |
+| Hysteresis (printed, no limit) | none | 0.054 mV | slow_hot | | extracted core | delay |
 | Wrong decisions, long run | 0 | 0 of 29, control logic 0 wrong | typical | | extracted core, cmp_ctrl in kit cells at transistor level | function_long |
 | Wrong decisions at 2 mV after 300 mV | 0 | 0 of 14 | every corner | | extracted core | function |
 | Held output excursion (within function) | at most 10% of vdd | 2.62% | slow_hot | 7.4% of vdd | extracted core | function |
-| Model against transistors, threshold over common mode | at most 0.5 mV | 0.018 mV | fast_cold, sample 2 of 3 | 0.482 mV | model against the extracted core, same sample | model |
+| Model against transistors, threshold over common mode | at most 0.5 mV | 0.033 mV | fast_cold, sample 2 of 3 | 0.467 mV | model fitted at 0.2 and 0.5 V against the extracted core at 0.25, 0.35 and 0.45 V, same sample | model |
 | Systematic offset of the model's charge and preamp terms (own row) | at most 0.5 mV | 0.116 mV | fast_cold, nominal (0.079 to 0.116) | 0.384 mV | model from the extracted core | model |
 | Overload residue after a 20 ns phi1 (own row) | at most 50 uV | 13.0 uV | slow_cold | 37 uV | extracted core | overload |
 | Core function (core configuration) | 0 | 0 of 14 | every corner | | extracted core alone, with DRC and LVS clean | function in signoff/core.toml |

@@ -280,7 +280,7 @@ bench and the configuration. Four cases were found.
      - The search runs regula falsi on a continuous measure of the StrongARM's decision in short
        runs, later searches of a sample start within 0.5 mV of its first threshold, Newton starts
        from written guesses, and the stand-in tests load no kit model. On one machine the run fell
-       from E4_BEFORE to E4_AFTER CPU-minutes, with every row, sample and corner kept.
+       from 232.4 to 92.5 CPU-minutes (39.8%), with every row, sample and corner kept.
      - README run time, before and after on one machine
 
 Review of the plan for the offset trim

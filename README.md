@@ -411,30 +411,32 @@ schematic and the layout script together and are rebuilt by `make layout`:
 
 Both runs below are `.ci/run` in a fresh clone with ../shared beside it and an empty HOME, timed
 with `time` on the same machine in one session: 8 cores (AMD EPYC, one thread a core). CPU minutes
-are user plus sys. Single-thread experiments ran beside the run of 771e153 for part of its time,
-which lengthens its wall time more than its CPU minutes.
+are user plus sys. Experiments of one to four ngspice processes ran beside the run of 771e153 for
+part of its time, which lengthens its wall time more than its CPU minutes. Nothing else ran beside
+the run of c5d08b7.
 
 | Commit | Wall | CPU | Verdicts |
 |---|---|---|---|
 | 771e153, before | 35.5 min | 232.4 CPU-min (231.2 user, 1.2 sys) | comparator and core SIGNOFF PASS |
-| FINAL_COMMIT, after | FINAL_WALL | FINAL_CPU | comparator and core SIGNOFF PASS |
+| c5d08b7, after | 15.2 min | 92.5 CPU-min (91.8 user, 0.8 sys) | comparator and core SIGNOFF PASS |
 
-The run after takes FINAL_PCT of the CPU of the run before, on the same rows, samples and corners,
+The run after takes 39.8% of the CPU of the run before, on the same rows, samples and corners,
 with every planted fault still caught. On a machine with 2 cores its CPU minutes come to about
-FINAL_HALF minutes of wall time, inside CI's 120. The results above and the datasheet name this run.
+46 minutes of wall time, some more where one long run holds a core alone, inside CI's 120. The
+results above and the datasheet name this run.
 
 Where the time went, as the sum of each run's wall time (one thread a run, eight side by side, so
 the figures also carry some contention), in seconds:
 
 | Bench | Runs | Before | After | Transients before | Transients after |
 |---|---|---|---|---|---|
-| offset | 120 | 3,243 | 1,085 | 1,800 | 870 |
-| testbus | 24 | 3,628 | 1,214 | 720 | 298 |
-| supply | 16 | 2,616 | 547 | 1,216 | 407 |
-| cm_shift | 24 | 1,878 | 465 | 1,080 | 374 |
-| model | 16 | 1,263 | 468 | | |
-| delay | 2 | 294 | 118 | | |
-| function_long, function, noise, power, overload, flow | 15 | 795 | 676 | | |
+| offset | 120 | 3,243 | 1,135 | 1,800 | 870 |
+| testbus | 24 | 3,628 | 1,227 | 720 | 298 |
+| supply | 16 | 2,616 | 558 | 1,216 | 407 |
+| cm_shift | 24 | 1,878 | 470 | 1,080 | 374 |
+| model | 16 | 1,263 | 476 | | |
+| delay | 2 | 294 | 121 | | |
+| function_long, function, noise, power, overload, flow | 15 | 795 | 710 | | |
 
 The tests of the measurement code took 750 CPU-seconds at 771e153, with other work beside them,
 and take 170 now, with the new search's own tests (`python3 -m pytest -q -n 8 tests`). One of

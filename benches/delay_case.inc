@@ -1,8 +1,8 @@
 * DELAY AT ONE COMMON MODE
 * Caller sets delay_cm (V), delay_slot (0 or 1) and the first search's delay_center_mv and
 * delay_span_mv; fills delays[2 * slot], delays[2 * slot + 1], hysteresis[slot] and clears delay_ok
-* on any failure. Each measured cycle follows a 300 mV cycle
-* of the other sign, so overload memory counts against the delay.
+* on any failure. Each measured cycle follows a 300 mV cycle of the other sign, so overload memory
+* counts against the delay.
 .control
 alterparam q_start=0
 reset

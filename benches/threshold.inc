@@ -2,13 +2,12 @@
 * Caller sets: search_p, search_n (names of the two input sources), vectors search_cm (V),
 * search_stop (the first run's stop, s), search_step (s), search_center_mv and search_span_mv.
 * A span above 0 starts from search_center_mv +- search_span_mv and widens to -25/+25 mV when that
-* bracket fails; the include sets the span back to 0. Leaves threshold_mv, search_ok (1 found,
-* 0 not) and search_runs. The README's Measurement section describes the search.
+* bracket fails; the include sets the span back to 0. Leaves threshold_mv and search_ok (1 found,
+* 0 not). The README's Measurement section describes the search.
 *
 * Inputs move on a 1 uV grid, because ngspice substitutes a vector with six digits.
 .control
 let search_ok = 1
-let search_runs = 0
 let threshold_mv = 0
 let search_vdd = @vsupply[dc]
 let search_level = 0.3 * search_vdd
@@ -92,7 +91,6 @@ while search_stage < 4
     let search_run_stop = search_latch + 6 * search_base + 50e-12
   end
   destroy all
-  let search_runs = search_runs + 1
   let search_end = 0
   let search_q = -1
   let search_qb = -1

@@ -11,7 +11,7 @@ CROSSING_CORNERS := slow_cold fast_hot_low fast_hot_high slow_hot_bcs fast_cold_
 CROSSING_BENCHES := block_phase_gen block_sampler block_preamp block_strongarm function
 CROSSING_LOGS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner).$(bench).log))
 
-.PHONY: test unit layout netlist rules signoff logic flow demo crossings picture operating_point
+.PHONY: test unit layout pex netlist rules signoff logic flow demo crossings picture operating_point
 
 test: unit layout rules signoff
 
@@ -43,18 +43,26 @@ layout:
 	test -f build/gds/comparator_core.gds
 	cat $(CORE_BLOCKS) > build/lvs/comparator_core.spice
 
+# The netlist that sign-off simulates: Magic's extraction of the drawn core, with the fingers of
+# each set of parallel devices joined into one device, as LVS joins them. Extracted finger by
+# finger, the 128 trim units alone doubled the time of every transient.
+pex: layout
+	rm -rf build/extracted build/pex
+	$(SIGNOFF) extract layout/extract.toml comparator_core --to build/extracted
+	$(PYTHON) layout/join_fingers.py build/extracted/comparator_core.spice build/pex/comparator_core.spice
+
 # Own measurement of LU.b and wide-metal spacing on the core
 rules: layout
 	$(PYTHON) layout/rules.py build/gds/comparator_core.gds
 
 # Every configuration, whole; only a last line of SIGNOFF PASS is signed off
-signoff: layout netlist
+signoff: pex netlist
 	@for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 
-demo: layout netlist
+demo: pex netlist
 	$(SIGNOFF) sim signoff/comparator.toml function_long --corner typical
 	@grep -E '^(decision|sequence):' $(DEMO_LOG)
 
@@ -76,7 +84,7 @@ build/crossings/%.log:
 # bench at typical. Rerun when a circuit or the layout changes; a stale guess only costs time.
 OPERATING_POINT_LOG := build/operating_point/spec/offset/typical_sample_1/run.log
 
-operating_point: layout netlist
+operating_point: pex netlist
 	$(SIGNOFF) sim signoff/comparator.toml offset --corner typical --samples 2 -j 2 --out build/operating_point
 	$(PYTHON) benches/operating_point.py $(OPERATING_POINT_LOG) --out benches/operating_point.spice \
 		--source "the last operating point of the offset bench at typical, mismatch sample 1, extracted core"

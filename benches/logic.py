@@ -10,6 +10,7 @@ SOURCES = [ROOT / "rtl" / "cmp_ctrl.sv"]
 BENCHES = {
     "cmp_ctrl_tb": ROOT / "benches" / "logic" / "cmp_ctrl_tb.sv",
     "cmp_ctrl_reset_tb": ROOT / "benches" / "logic" / "cmp_ctrl_reset_tb.sv",
+    "cmp_ctrl_cal_tb": ROOT / "benches" / "logic" / "cmp_ctrl_cal_tb.sv",
 }
 
 # Each bench stops itself at a watchdog counted in clock periods. These limits only catch a

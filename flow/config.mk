@@ -13,10 +13,11 @@ export SLOW_LIB_FILES = $(KIT_LIBERTY)/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(KIT_LIBERTY)/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # FLOORPLAN AND PLACEMENT
-# The core is far larger than the cells need, because the kit's power grid wants 54 um for its
-# TopMetal1 straps and a smaller core stops the flow at PDN-0185.
-export DIE_AREA = 0 0 100 100
-export CORE_AREA = 20 20 80 80
+# The cells take about 4,200 um2 with the calibration, about 40% of the core. The core must also
+# stay wider than 54 um, which the kit's power grid wants for its TopMetal1 straps, or the flow
+# stops at PDN-0185.
+export DIE_AREA = 0 0 140 140
+export CORE_AREA = 20 20 120 120
 export PLACE_DENSITY = 0.6
 
 # CLOCK TREE AND REPAIR

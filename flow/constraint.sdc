@@ -18,12 +18,14 @@ set_input_delay -clock clk -clock_fall -max 5.0 [get_ports q]
 set_input_delay -clock clk -clock_fall -min 0.5 [get_ports q]
 
 # ASYNCHRONOUS PINS
-# rst_n and test_en are asynchronous to clk, and each enters its own two-flop synchroniser. They
-# are bound to 10 ns from the pin so their wires stay short, and their hold and removal checks
-# are cut because no clock relation holds.
-set_input_delay -clock clk 0 [get_ports {rst_n test_en}]
-set_max_delay 10 -ignore_clock_latency -from [get_ports {rst_n test_en}]
-set_false_path -hold -from [get_ports {rst_n test_en}]
+# rst_n, test_en, cal_req and trim_load are asynchronous to clk, and each enters its own two-flop
+# synchroniser. trim_in has no clock relation either, and it is static by the time the
+# synchronised trim_load lets the code register take it. All are bound to 10 ns from the pin so
+# their wires stay short, and their hold and removal checks are cut.
+set asynchronous_pins [get_ports {rst_n test_en cal_req trim_load trim_in[*]}]
+set_input_delay -clock clk 0 $asynchronous_pins
+set_max_delay 10 -ignore_clock_latency -from $asynchronous_pins
+set_false_path -hold -from $asynchronous_pins
 
 # OUTPUTS
 # The selects go to the phase generator and trip and valid to the chip's logic, each read at the

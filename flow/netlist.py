@@ -11,8 +11,22 @@ LIBERTY = CELLS / "lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 SPICE = CELLS / "spice/sg13g2_stdcell.spice"
 OUT = ROOT / "build/logic"
 TOP = "cmp_ctrl"
-PORTS = ["clk", "rst_n", "test_en", "q", "sel_chan", "sel_bus", "trip", "valid"]
 RAILS = {"VDD": "vdd", "VSS": "vss"}
+
+
+# PORTS
+# The .subckt's order. Every bus bit is a port of its own, named after its bus with the index
+# appended (trim_in0), beside the name that Yosys gives it once split (trim_in[0]).
+def bits(bus, width):
+    return [(f"{bus}{bit}", f"{bus}[{bit}]") for bit in range(width)]
+
+
+def wires(*names):
+    return [(name, name) for name in names]
+
+
+PORTS = [*wires("clk", "rst_n", "test_en", "cal_req", "trim_load"), *bits("trim_in", 7), *wires("q"),
+         *wires("sel_chan", "sel_bus", "sel_cal"), *bits("trim", 7), *wires("trim_half", "cal_done", "trip", "valid")]
 
 SYNTHESIS = """\
 read_slang {rtl}
@@ -44,18 +58,23 @@ def liberty_cells(text):
 
 # NETLIST
 def write_subcircuit(module, pins):
+    unlisted = sorted(set(module["ports"]) - {split for _, split in PORTS})
+    if unlisted:
+        raise SystemExit(f"ports {', '.join(unlisted)} of {TOP} are not in the port list")
     names = {"0": "vss", "1": "vdd"}
-    for port in PORTS:
-        bits = module["ports"][port]["bits"]
+    for port, split in PORTS:
+        if split not in module["ports"]:
+            raise SystemExit(f"{TOP} has no port {split}")
+        bits = module["ports"][split]["bits"]
         if len(bits) != 1 or bits[0] in names:
-            raise SystemExit(f"port {port} is not one bit of its own")
+            raise SystemExit(f"port {split} is not one bit of its own")
         names[bits[0]] = port
     for name, net in module["netnames"].items():
         for bit in net["bits"]:
             if not net["hide_name"] and isinstance(bit, int):
                 names.setdefault(bit, re.sub(r"\W", "_", name))
 
-    lines = [f".subckt {TOP} {' '.join(PORTS)} vdd vss"]
+    lines = [f".subckt {TOP} {' '.join(port for port, _ in PORTS)} vdd vss"]
     for number, (label, cell) in enumerate(sorted(module["cells"].items()), 1):
         if cell["type"] not in pins:
             raise SystemExit(f"{label}: {cell['type']} is not in {SPICE}")

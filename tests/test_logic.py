@@ -25,13 +25,19 @@ def test_known_counts():
     assert logic.read_summary(case("logic_reset_known.log"), "cmp_ctrl_reset_tb") == (748, 5)
 
 
-def test_failures_of_both_benches_add(monkeypatch, capsys, tmp_path):
-    logs = {"cmp_ctrl_tb": "logic_known.log", "cmp_ctrl_reset_tb": "logic_reset_known.log"}
+def test_residual_lines_are_no_summary():
+    assert logic.read_summary(case("logic_calibration_known.log"), "cmp_ctrl_cal_tb") == (29772, 4)
+
+
+def test_failures_of_every_bench_add(monkeypatch, capsys, tmp_path):
+    logs = {"cmp_ctrl_tb": "logic_known.log", "cmp_ctrl_reset_tb": "logic_reset_known.log",
+            "cmp_ctrl_cal_tb": "logic_calibration_known.log"}
+    assert logs.keys() == logic.BENCHES.keys()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(logic, "run_bench",
                         lambda bench, source, folder: logic.read_summary(case(logs[bench]), bench))
     assert logic.main() == 0
-    assert capsys.readouterr().out.splitlines()[-1] == "failures = 8"
+    assert capsys.readouterr().out.splitlines()[-1] == "failures = 12"
 
 
 @pytest.mark.parametrize("name", ["logic_no_summary.log", "logic_garbled.log", "logic_miscounted.log"])

@@ -11,17 +11,22 @@ CROSSING_CORNERS := slow_cold fast_hot_low fast_hot_high slow_hot_bcs fast_cold_
 CROSSING_BENCHES := block_phase_gen block_sampler block_preamp block_strongarm function
 CROSSING_LOGS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner).$(bench).log))
 
-.PHONY: test unit layout pex netlist rules signoff logic flow demo crossings picture operating_point
+.PHONY: test unit layout pex netlist cosim rules signoff logic flow demo crossings picture operating_point
 
 test: unit layout rules signoff
 
 # Measurement code against stand-ins with known answers; function_long's stand-in run needs cmp_ctrl
-unit: netlist
+unit: netlist cosim
 	$(PYTHON) -m pytest -q -n $(JOBS) tests
 
 # cmp_ctrl on the kit's cells for ngspice, build/logic/cmp_ctrl.spice
 netlist:
 	$(PYTHON) flow/netlist.py
+
+# cmp_ctrl's RTL compiled for ngspice's co-simulation in function_long
+cosim:
+	mkdir -p build/logic
+	iverilog -g2012 -s cmp_ctrl -o build/logic/cmp_ctrl.vvp benches/logic/timescale.v rtl/cmp_ctrl.sv
 
 # Control logic bench and reset test in Icarus
 logic:
@@ -56,13 +61,13 @@ rules: layout
 	$(PYTHON) layout/rules.py build/gds/comparator_core.gds
 
 # Every configuration, whole; only a last line of SIGNOFF PASS is signed off
-signoff: pex netlist
+signoff: pex netlist cosim
 	@for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 
-demo: pex netlist
+demo: pex netlist cosim
 	$(SIGNOFF) sim signoff/comparator.toml function_long --corner typical
 	@grep -E '^(decision|sequence):' $(DEMO_LOG)
 

@@ -1,7 +1,6 @@
 function_long: 29 decisions on both paths, both common-mode ends and a supply square wave
 .include benches/fixture.spice
 .include benches/control.spice
-.include build/logic/cmp_ctrl.spice
 .include circuits/comparator_core.spice
 .include circuits/comparator.spice
 .control

@@ -9,7 +9,6 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = KIT / "libs.tech" / "ngspice" / "models"
 OSDI = KIT / "libs.tech" / "ngspice" / "osdi"
-CELLS = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
 STANDIN_CELLS = ROOT / "tests" / "cases" / "standin_cells.spice"
 
@@ -21,40 +20,32 @@ TYPICAL = [
 SETTINGS = [".temp 27", ".param vdd=1.2"]
 
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
-SUBCIRCUIT = re.compile(r"^\.subckt\s+(\S+).*?^\.ends\b.*?$", re.MULTILINE | re.DOTALL | re.IGNORECASE)
 
-CONTROL = ".include build/logic/cmp_ctrl.spice"
-CONTROL_NETLIST = ROOT / "build" / "logic" / "cmp_ctrl.spice"
+CONTROL = ".include benches/control.spice"
+CONTROL_FILE = ROOT / "benches" / "control.spice"
+HARNESS = ROOT / "tests" / "cases" / "standin_control_harness.spice"
+LOGIC = ROOT / "build" / "logic" / "cmp_ctrl.vvp"
 
 
-def kit_subcircuits():
-    """The kit's subcircuits that cmp_ctrl's netlist instantiates."""
-    if not CONTROL_NETLIST.exists():
-        raise RuntimeError(f"{CONTROL_NETLIST} is missing, make netlist writes it")
-    library = {match.group(1): match.group(0) for match in SUBCIRCUIT.finditer(CELLS.read_text())}
-    standins = {match.group(1) for match in SUBCIRCUIT.finditer(STANDIN_CELLS.read_text())}
-    netlist = re.sub(r"\n\+", " ", CONTROL_NETLIST.read_text())
-    used = {line.split()[-1] for line in netlist.splitlines() if line[:1].lower() == "x"}
-    if not used:
-        raise RuntimeError(f"{CONTROL_NETLIST} instantiates no cell")
-
-    # A kit cell under the name of a fixture stand-in would be defined twice
-    if used & standins:
-        raise RuntimeError(f"cmp_ctrl uses {sorted(used & standins)}, which the fixture's stand-ins replace")
-    if used - library.keys():
-        raise RuntimeError(f"cmp_ctrl uses {sorted(used - library.keys())}, which the kit does not hold")
-    return [library[name] for name in sorted(used)]
+def logic_lines():
+    """benches/control.spice with the project's root in place of $ROOT, for cmp_ctrl's RTL."""
+    if not LOGIC.exists():
+        raise RuntimeError(f"{LOGIC} is missing, make cosim writes it")
+    text = CONTROL_FILE.read_text()
+    if "$ROOT/build/logic/cmp_ctrl.vvp" not in text:
+        raise RuntimeError(f"{CONTROL_FILE} names no co-simulated cmp_ctrl")
+    return text.replace("$ROOT", str(ROOT)).splitlines()
 
 
 def run_bench(bench, dut, params=None, timeout=600, control=None, strict=True, kit_models=False,
-              kit_cells=False):
+              logic=False):
     """Runs benches/BENCH.sp with the comparator replaced by the stand-in file DUT, and cmp_ctrl by
-    the file CONTROL when given.
+    the stand-in subcircuit file CONTROL when given.
 
     The fixture's kit cells are always behavioural stand-ins, and no kit model is loaded unless
-    KIT_MODELS asks for the typical model libraries, or KIT_CELLS for them and the kit cells of
-    cmp_ctrl's own netlist. Returns the figures printed as "name = value" and the whole log. Unless
-    STRICT is false, an ngspice error fails the run, as it voids the run in signoff.
+    KIT_MODELS asks for the typical model libraries. LOGIC runs cmp_ctrl's RTL co-simulated, as the
+    benches do. Returns the figures printed as "name = value" and the whole log. Unless STRICT is
+    false, an ngspice error fails the run, as it voids the run in signoff.
     """
     if shutil.which("ngspice") is None:
         raise RuntimeError("ngspice is not installed")
@@ -63,15 +54,19 @@ def run_bench(bench, dut, params=None, timeout=600, control=None, strict=True, k
     if control is not None:
         if CONTROL not in body:
             raise RuntimeError(f"{bench}.sp includes no cmp_ctrl to replace")
-        body[body.index(CONTROL)] = f".include {Path(control).resolve()}"
-    elif CONTROL in body and not kit_cells:
-        raise RuntimeError(f"{bench}.sp runs cmp_ctrl in kit cells, so it needs kit_cells or a stand-in")
+        at = body.index(CONTROL)
+        body[at:at + 1] = [f".include {Path(control).resolve()}", f".include {HARNESS}"]
+    elif CONTROL in body:
+        if not logic:
+            raise RuntimeError(f"{bench}.sp runs cmp_ctrl's RTL, so it needs logic or a stand-in")
+        at = body.index(CONTROL)
+        body[at:at + 1] = logic_lines()
     if len(body) == len(lines) - 1:
         raise RuntimeError(f"{bench}.sp includes no circuit to replace")
     extra = [f".param {name}={value}" for name, value in (params or {}).items()]
-    models = kit_models or kit_cells
+    models = kit_models
     deck = [lines[0], *(TYPICAL if models else []), *SETTINGS, f".include {STANDIN_CELLS}",
-            *(kit_subcircuits() if kit_cells else []), f".include {Path(dut).resolve()}", *extra, *body]
+            f".include {Path(dut).resolve()}", *extra, *body]
     plugins = ("psp103.osdi", "r3_cmc.osdi") if models else ()
     with tempfile.TemporaryDirectory() as folder:
         folder = Path(folder)

@@ -25,10 +25,9 @@ def test_offset_beyond_the_overdrive_misses_one_sign(threshold_mv, wrong):
     assert len(missed) == 4 and all(f"input {wrong}" in line for line in missed), missed
 
 
-# The one run of cmp_ctrl's own netlist, which needs the kit's standard cells and models
-@pytest.mark.long
+# The one run of cmp_ctrl's own RTL, co-simulated
 def test_long_run_counts_every_judged_cycle():
-    figures, log = run_bench("function_long", STANDIN, kit_cells=True)
+    figures, log = run_bench("function_long", STANDIN, logic=True)
     assert figures.get("errors") == 0, log[-2000:]
     assert figures.get("decisions") == 29
     assert figures.get("control_errors") == 0

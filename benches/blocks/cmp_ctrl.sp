@@ -17,8 +17,15 @@ Vtest test_en 0 pwl(0 0 460n 0 460.1n 1.2)
 * DECISION, 5 NS AFTER THE CLOCK FALL
 Vdecision q 0 pulse(0 1.2 55n 100p 100p 99.8n 150n)
 
+* TESTER CODE
+* The middle code held through reset, so the logic skips its calibration
+Vtrim_load trim_load 0 1.2
+Vtrim_in6 trim_in6 0 1.2
+Vcal_req cal_req 0 0
+
 * DEVICE UNDER TEST
-xdut clk rst_n test_en q sel_chan sel_bus trip valid vdd 0 cmp_ctrl
+xdut clk rst_n test_en cal_req trim_load 0 0 0 0 0 0 trim_in6 q sel_chan sel_bus sel_cal trim0 trim1 trim2
++ trim3 trim4 trim5 trim6 trim_half cal_done trip valid vdd 0 cmp_ctrl
 Csel_chan sel_chan 0 10f
 Csel_bus sel_bus 0 10f
 Ctrip trip 0 10f

@@ -287,8 +287,9 @@ Review of the plan for the offset trim
 --------------------------------------
 
 The plan for the self-calibrated offset trim was reviewed before any of it was built, and T1 was
-tried on the schematic. The trim is not built yet, so the runs named below are those that will
-cover each case once it is, and none of them has run with a trim.
+tried on the schematic. The trim was then built and drawn on branch trim-in-core, and the runs
+named below are from that line's sign-off run (extracted core, stopped after its spec check). The
+trim is not in this release (README, section Offset trim).
 
 .. list-table::
    :header-rows: 1
@@ -306,7 +307,8 @@ cover each case once it is, and none of them has run with a trim.
      - breaks overload_residue
      - The trim is a current steered between the preamp's load nodes, and S2 stays on the shared
        vcm.
-     - overload_residue, which will run with the trim in the core
+     - overload_residue with the trim in the core: 46.5 uV at slow_hot (overload bench), met, against
+       13.0 uV without it
    * - T2
      - A plain successive approximation leaves a residual of up to one step, 0.39 to 0.52 mV with
        6 bits, and a calibration at vcm adds the common-mode shift, so a 0.5 mV residual row fails
@@ -314,21 +316,24 @@ cover each case once it is, and none of them has run with a trim.
      - breaks the residual row
      - 7 bits, a final decision between the last two codes, and calibration on the channel's own
        common mode and source through S1c.
-     - trim_residual (trim bench, 6 samples a corner)
+     - trim_residual (trim bench, typical, 6 samples): -0.46 to -0.11 mV, not met. The zero-input
+       path now ends within half a step, and the channel's threshold sits 0.1 to 0.35 mV below it.
    * - T3
      - Benches that take tp = tn = vcm at rest, and a model that adds a trim term already inside
        e_s, would break with split reset levels.
      - breaks noise, overload_residue, model_agreement
      - Removed with T1. The reset level stays shared, and the model counts the trim in one term.
-     - noise, overload_residue and model_agreement with the trim in the core
+     - with the trim in the core: noise 0.22 to 0.29 mV (noise, 125 C), overload_residue 46.5 uV,
+       model_agreement 0.116 mV at most (model, 3 samples a corner), all met
    * - T4
      - The trim's rows as first planned add about 2,900 CPU-seconds to a run that was already past
        the stop on 2 cores.
      - blocks landing
-     - The run's cost is cut first (E4). The trim search starts from a 1 mV bracket after the
-       calibration, the steps come from operating points, and the calibration run uses kit cells
-       or d_cosim as the cost decides.
-     - README run time
+     - The run's cost is cut first (E4), and the extraction joins parallel fingers. The trim search
+       starts from a 1 mV bracket after the calibration, the steps come from eight operating
+       points, and the calibration run co-simulates cmp_ctrl's RTL, since its kit-cell netlist took
+       11.7 CPU-minutes for 3.5 us.
+     - README run time, for this release; the trim line's run was stopped before its total
    * - T5
      - With split reset levels the reset voltages pass 0.51 V at slow_cold at the code extremes.
      - margin risk

@@ -265,6 +265,73 @@ Known threshold on the input grid
    transient stopped with "timestep too small". Fix: the known thresholds sit between grid points,
    as those of the other search tests already did.
 
+Offset trim
+-----------
+
+PMOS units out of saturation in the StrongARM's reset kick
+   The first trim sourced PMOS units (0.5 by 18 um, on pgate) into pre_p and pre_n. With 127 units
+   on equal switches, code 63 put the threshold 13.8 mV below its place and code 64 13.7 mV above
+   it (offset bench, typical, nominal, schematic). With 0.3 by 30 um units on switches scaled with
+   their group, code 32 moved it by 16.3 mV where the static current difference gave about 4 mV,
+   and the step from 63 to 64 was a seventh of the others. The dc operating points were exactly
+   linear (252.8 nA a code). Cause: the StrongARM's reset kicks both load nodes above vdd at the
+   start of tracking, the group nodes follow through the switches, the units leave saturation, and
+   their channel charge flows back over tens of nanoseconds, in proportion to the units on each
+   side. Fix: NMOS units sinking from the load nodes, with the switches as their cascodes, and a
+   PMOS pair (XLP, XLN) that returns half the units' sum to each node, so the output common mode
+   does not fall. 40 nA units then moved the threshold 0.11 to 0.13 mV a code, with no step out
+   of line (codes 32, 63, 64 and 96).
+
+Switch gates moved by the kicks
+   With NMOS units, 1 um switches and their gates driven by the bench on one side and by small
+   inverters on the other, code 64 sat 2.1 mV from its place and the MSB step was 1.08 mV
+   against 0.60 mV for the LSB (typical, nominal, schematic). Equal switches also left the group
+   nodes at different levels, and the step from 64 to 65 turned negative. Cause: the kicks reach
+   the switch gates through their channels. Fix: a switch finger for each unit, so every group
+   node sits at one level, and about 16 fF of MIM a finger on every switch gate. Ideal gate drive
+   gave an MSB step 4% above the others, the decoupled gates 6 to 8%.
+
+Supply steps through the pre_p switch gates
+   On the extracted core with the trim, function_long missed 6 of 29 decisions at typical (2 mV
+   at cycles 11, 18 and 22, and their trip). It missed none with the supply square wave off, none on
+   the schematic, none on the extracted core without the trim, and none when the trim pins followed
+   vdd. Cause: the pins come from outside and stayed put, while the inverter outputs on the pre_n
+   gates followed each 30 mV step, and the group tracks couple to pre_p and pre_n in the drawn row.
+   Fix: both gates of a pair come from inverters on the block's own vdd (trim_a and trim_b).
+
+Drawn trim loads the preamp output (open)
+   The NMOS trim row, drawn with a 0.5 um switch finger for each unit, put 170 fF of wiring on
+   pre_p and on pre_n against 72 fF before, and the preamp's gain at the latch_clk rise fell from
+   5.3 to 3.5 at typical (trim steps bench, extracted core). 0.3 um fingers and a 25% smaller unit
+   current brought the trim's steps to 0.25 to 0.45 mV, but left the wiring at 167 fF. In the
+   sign-off run of that line (branch trim-in-core, extracted core, stopped after its spec check) the
+   core with the trim missed testbus_agreement (0.539 mV at fast_cold sample 3) and
+   systematic_offset (0.502 mV at typical); supply_shift rose to 1.6 to 1.95 mV, offset sigma to
+   3.2 to 3.45 mV and the overload residue to 46.5 uV at slow_hot, against 0.137 mV, 2.49 mV and
+   13.0 uV before. Not fixed: the trim stays out of the core. The switch row is as wide as the
+   unit row, so pre_p and pre_n run beside the group tracks over 144 um. The switches have to
+   stand next to the preamp's loads. The PMOS pair that returns the units' sum also hangs about
+   0.4 pF of gate on pgate, which sets vcm's current; whether it or the wiring raised supply_shift
+   is not yet known.
+
+Sweep of the trim over 128 codes
+   A dc sweep of the code through the whole comparator took 35 to 48 s a sample, mostly in gmin
+   stepping at the codes where bits turn over. A Gray-order walk and pins that ramp between codes
+   did not help, and a transient walk took 94 s. Fix: operating points at the middle code and at
+   the seven codes one group from it (63 for the MSB), and the curve built from the groups' shares
+   about the middle, where the preamp is within a few steps of balance, as at the threshold. On
+   typical samples 1 and 2 the shares gave the sweep's largest step within 0.01 mV and its range
+   within 0.02 mV.
+
+Control logic too slow at transistor level
+   With the calibration, cmp_ctrl grew to 183 kit cells with 41 flip-flops. Its kit-cell netlist
+   took 11.7 CPU-minutes for 3.5 us beside an ideal comparator, and the stand-in test of
+   function_long timed out at 600 s. Fix: function_long, the calibration bench and that test
+   co-simulate cmp_ctrl's RTL in Icarus (make cosim); the test takes 6 s. A reset that is low from
+   time zero gave the logic simulator no edge, so the logic's reset input falls at 0.5 ns. Bridge
+   thresholds apart left a band that Icarus saw as two clock edges, which halved the calibration,
+   so both thresholds sit at vdd/2.
+
 Sign-off run
 ------------
 

@@ -11,7 +11,8 @@ switches is common mode. A resistively loaded NMOS pair amplifies the held diffe
 latch resolves it, and a NAND SR latch holds the decision for a full period. Static select pins
 connect the sampling network to a differential test bus for production test. The core (sampler,
 preamplifier and StrongARM) is drawn in KLayout from the kit's PCells, and every row of the
-specification is simulated on its extracted netlist.
+specification is simulated on its extracted netlist. The control logic already calibrates an
+offset trim, which is built and drawn on a branch but not yet in the core (section Offset trim).
 
 ```
  inp,inn ──S1a──┐                        ┌────────┐ pre_p,pre_n ┌───────────┐ outp,outn ┌──────────┐ q,qb
@@ -42,17 +43,24 @@ block and drives its selects.
 | clk | in | the comparator's clock |
 | rst_n | in | asynchronous reset, active low |
 | test_en | in | static test pin, asynchronous (1 selects the test bus) |
+| cal_req | in | calibration request, asynchronous, taken on its rising edge |
+| trim_load, trim_in[6:0] | in | tester code, asynchronous and static; while trim_load is high the code follows trim_in and no calibration runs |
 | q | in | the comparator's decision |
-| sel_chan, sel_bus | out | path selects, both low for one full period at every change and for three periods after reset |
+| sel_chan, sel_bus, sel_cal | out | path selects (channel, test bus, zero input), all low for one full period at every change and for three periods after reset |
+| trim[6:0], trim_half | out | the trim code, 64 from reset until a calibration moves it |
+| cal_done | out | high once a calibration has ended or a tester code is loaded |
 | trip | out | q registered on the rising clk edge |
-| valid | out | trip holds a decision taken on a settled path; low through reset, the change-over period and the first decision after it |
+| valid | out | trip holds a decision taken on a settled path; low through reset, a calibration, the change-over period and the first decision after it |
+
+In this release the comparator has no trim and no zero-input path, so the benches hold trim_load
+high with the middle code through reset, and cmp_ctrl behaves as before, edge for edge.
 
 ## Results
 
-The core is simulated as extracted from its layout (Magic, capacitance only), and the phase
-generator, bias and SR latch as schematics with kit junction areas and estimated wire loads. The
-control logic runs as RTL in Icarus, as a routed layout in OpenROAD, and in function_long as a
-netlist of kit cells at transistor level. Every figure below is printed by `signoff run
+The core is simulated as extracted from its layout (Magic, capacitance only, parallel fingers
+joined), and the phase generator, bias and SR latch as schematics with kit junction areas and
+estimated wire loads. The control logic runs as RTL in Icarus, as a routed layout in OpenROAD, and
+in function_long as RTL co-simulated with the transistors. Every figure below is printed by `signoff run
 signoff/comparator.toml` in the clean-clone CI run recorded under Run time, at the corner named.
 The datasheet (doc/datasheet.md) gives each row with its margin and source.
 
@@ -60,25 +68,25 @@ The datasheet (doc/datasheet.md) gives each row with its margin and source.
 |---|---|---|---|---|
 | function_typical | 0 wrong decisions | 0 of 29, control logic 0 wrong | function_long, typical | met |
 | function_corners | 0 wrong decisions | 0 of 14 at each corner | function, all four corners | met |
-| offset_sigma | at most 5 mV | 2.49 mV (2.18 to 2.49) | offset, fast_cold, 30 samples | met |
-| offset_sigma_stretch | 3 mV | 2.49 mV | offset, fast_cold, 30 samples | met (stretch) |
-| delay | at most 3 ns | 1.86 ns (1.51 at slow_cold) | delay, slow_hot | met |
-| hysteresis (printed) | none | 0.054 mV | delay, slow_hot | printed |
-| cm_shift | at most 1.5 mV | 0.121 mV | cm_shift, fast_cold sample 5 | met |
-| supply_shift | at most 2 mV | 0.137 mV | supply, slow_hot sample 1 | met |
-| testbus_agreement | at most 0.5 mV | 0.291 mV | testbus, fast_cold sample 5 | met |
-| noise | at most 0.8 mV | 0.322 mV (0.197 sampled, 0.207 hold, 0.149 latch) | noise, fast_cold at 125 C | met |
+| offset_sigma | at most 5 mV | 1.79 mV (1.45 to 1.79) | offset, fast_cold, 30 samples | met |
+| offset_sigma_stretch | 3 mV | 1.79 mV | offset, fast_cold, 30 samples | met (stretch) |
+| delay | at most 3 ns | 1.74 ns (1.40 at slow_cold) | delay, slow_hot | met |
+| hysteresis (printed) | none | 0.051 mV | delay, slow_hot | printed |
+| cm_shift | at most 1.5 mV | 0.112 mV | cm_shift, typical sample 6 | met |
+| supply_shift | at most 2 mV | 0.150 mV | supply, slow_hot sample 1 | met |
+| testbus_agreement | at most 0.5 mV | 0.166 mV | testbus, fast_cold sample 6 | met |
+| noise | at most 0.8 mV | 0.321 mV (0.187 sampled, 0.213 hold, 0.151 latch) | noise, fast_cold at 125 C | met |
 | power | at most 200 uW | 143 uW | power, typical | met |
-| model_agreement | at most 0.5 mV | 0.033 mV, predicted at 0.25, 0.35 and 0.45 V | model, fast_cold sample 2 | met |
-| logic_bench | 0 failed checks | 0 | logic (Icarus bench and reset test) | met |
-| logic_setup_slack | at least 0 ns | 9.63 ns | flow, worst of the slow and fast Liberty corners | met |
-| logic_hold_slack | at least 0 ns | 0.111 ns | flow, worst of the slow and fast Liberty corners | met |
+| model_agreement | at most 0.5 mV | 0.013 mV, predicted at 0.25, 0.35 and 0.45 V | model, slow_hot sample 2 | met |
+| logic_bench | 0 failed checks | 0 of 38,117 | logic (Icarus benches and reset test) | met |
+| logic_setup_slack | at least 0 ns | 9.13 ns | flow, worst of the slow and fast Liberty corners | met |
+| logic_hold_slack | at least 0 ns | 0.108 ns | flow, worst of the slow and fast Liberty corners | met |
 | logic_route | 0 violations | 0 | flow, detailed routing | met |
-| overload_residue (own row) | at most 50 uV | 13.0 uV | overload, slow_cold | met |
-| systematic_offset (own row) | at most 0.5 mV | 0.116 mV (0.079 to 0.116) | model, fast_cold, nominal | met |
+| overload_residue (own row) | at most 50 uV | 9.3 uV | overload, slow_cold | met |
+| systematic_offset (own row) | at most 0.5 mV | 0.114 mV (0.079 to 0.114) | model, slow_hot, nominal | met |
 | core_function (core configuration) | 0 wrong decisions | 0 of 14 at each corner | function with the extracted core, `signoff run signoff/core.toml` | met |
 
-The held output of the SR latch moves at most 2.62% of vdd while the losing StrongARM output
+The held output of the SR latch moves at most 2.60% of vdd while the losing StrongARM output
 dips (function, every corner), against the 10% that the function benches allow. signoff's own
 table labels these rows "on the schematic", although its notes for the run list only the blocks
 around the core as simulated from SPICE.
@@ -97,8 +105,18 @@ schematic runs of the same benches, before the core was drawn.
 The delay grew because outp, outn and the StrongARM's inner nodes carry 20 to 35 fF more of wiring
 than the schematic's estimate. Both delay figures of this table were taken by a delay bench that
 applied half of the 2 mV overdrive (doc/failures.rst). With the full overdrive the extracted core
-gives 1.86 ns at slow_hot. The offset without mismatch is -0.25 mV at typical (offset bench,
-no samples, extracted core), after the pair routing was made symmetric (doc/failures.rst).
+gives 1.86 ns at slow_hot with each finger extracted as its own device, and 1.74 ns with the
+fingers joined. The offset without mismatch is -0.25 mV at typical (offset bench, no samples,
+extracted core), after the pair routing was made symmetric (doc/failures.rst).
+
+Joining the fingers changed the mismatch draws of every sample, since a draw follows the order of
+the devices in the netlist. The offset sigma came out at 1.45 to 1.79 mV against 2.18 to 2.49 mV
+with a draw for each finger, and the schematic, which also draws once for each multi-finger
+device, gave 2.24 to 2.34 mV. The kit's threshold and current-factor terms scale with the whole
+device's area either way. Its width and length terms draw once a device, so a joined device no
+longer averages them over its fingers, which would widen the spread, not narrow it. Two sets of
+30 samples differ this much about one time in fifteen, so we read the drop as the draw and not as
+the join. testbus_agreement moved from 0.291 to 0.166 mV the same way.
 
 Corners: typical (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 125 C, wcs passives), slow_cold
 (ss, 1.08 V, -40 C, wcs), fast_cold (ff, 1.32 V, -40 C, bcs). The crossings of the ranges are run
@@ -127,7 +145,13 @@ PMOS), and the capacitor array on the right.
   labelled on Metal3 or Metal4.
 
 `make layout` writes build/gds/comparator_core.gds and the core's LVS schematic
-build/lvs/comparator_core.spice, which holds the sampler, preamp and StrongARM. No GDS is committed.
+build/lvs/comparator_core.spice, which holds the sampler, preamp and StrongARM. `make pex`
+extracts the layout with Magic through signoff's own extraction (layout/extract.toml), and
+layout/join_fingers.py writes the netlist that sign-off simulates, with every set of parallel
+fingers of one shape joined into one device with ng fingers, as LVS joins them (26 devices for 83
+fingers). The kit then models each as one multi-finger transistor, with one mismatch draw. This
+took 22% off a search run of the offset bench, and the trim's 128 unit fingers would have doubled
+each Newton iteration's time without it. No GDS is committed.
 signoff/core.toml judges the core alone: DRC, LVS, extraction and its row core_function. `make
 rules` runs our own check of two of the kit's rules (below), and `make picture` draws
 doc/layout.png from the GDS.
@@ -147,7 +171,8 @@ Outside CI:
 - `make crossings` runs the block benches and the function bench at the crossings of the ranges.
 - `make records` draws the model's records and the datasheet's curves (below) into doc/.
 - `make logic`, `make flow` and `make netlist` run the control logic's Icarus benches, take it
-  through the kit's OpenROAD flow, and write its kit-cell netlist for ngspice.
+  through the kit's OpenROAD flow, and write its kit-cell netlist for ngspice. `make cosim`
+  compiles its RTL for ngspice's co-simulation, which function_long uses.
 - `make kickback` runs the input kickback deck at typical for the datasheet.
 - `make operating_point` writes benches/operating_point.spice, the search benches' starting
   guesses, from a run of the offset bench at typical.
@@ -166,8 +191,8 @@ sign-off command. The records install matplotlib into build/venv. Only a run who
 | circuits/ | one hand-written SPICE block a file; comparator.spice is the top |
 | layout/ | the core's layout script, the picture script and our own rule check |
 | benches/ | plain ngspice decks for sign-off, the shared fixture, the threshold search, the decision sequence, and the command benches of the model, the logic and the flow |
-| benches/blocks/ | block benches on the schematic blocks, run at the crossings and read by no row of CI, and a deck of cmp_ctrl's kit-cell netlist |
-| benches/logic/ | the self-checking Icarus bench of cmp_ctrl and its reset test |
+| benches/blocks/ | block benches on the schematic blocks, run at the crossings and read by no row of CI, and a deck of cmp_ctrl's kit-cell netlist with the middle code held |
+| benches/logic/ | the self-checking Icarus benches of cmp_ctrl (selects and calibration, and the calibration against a noisy comparator), its reset test, and the time unit for co-simulation |
 | rtl/ | cmp_ctrl in SystemVerilog |
 | flow/ | cmp_ctrl's OpenROAD flow settings and constraints, and the script that writes its kit-cell netlist |
 | model/ | the Python model, its mismatch terms and its records |
@@ -370,9 +395,103 @@ selects low and the first decision on the new path.
 - benches/flow.py takes cmp_ctrl through the kit's OpenROAD flow (flow/) with the slow and fast
   Liberty corners and a 5% derate, then times the routed and extracted result with OpenSTA one
   corner at a time, and reads the detailed router's violation count.
-- function_long runs cmp_ctrl as a netlist of kit cells at transistor level (`make netlist`,
-  flow/netlist.py): test_en moves the comparator from the channel to the test bus through it, and
-  the sequence checks its selects, trip and valid in every cycle.
+- function_long co-simulates cmp_ctrl's RTL in Icarus through ngspice's d_cosim (`make cosim`,
+  benches/control.spice): test_en moves the comparator from the channel to the test bus through
+  it, and the sequence checks its selects, trip and valid in every cycle. A tester code held on
+  trim_load through reset keeps the code at 64 and skips the calibration. The kit-cell netlist
+  (`make netlist`) grew to 183 cells with the calibration and took 11.7 CPU-minutes for 3.5 us at
+  transistor level beside an ideal comparator, so no CI bench runs it any more.
+
+After reset with trim_load low, or at a rising edge of the synchronised cal_req, cmp_ctrl
+calibrates. It drops the selects for the usual idle period and raises sel_cal, discards the first
+decision on that path, then tries the bits from the MSB with the lower bits at 0, seven decisions a
+bit by majority; q = 1 keeps the bit, because at zero input it means the threshold is still below
+zero. A final seven decisions with trim_half high, halfway to the next code, choose between that
+code and the next, so the residual is within half a step. It then keeps the code, drops sel_cal,
+passes the idle period, returns to the path that test_en asks for and raises cal_done, 61 periods
+after reset release. A request during a calibration is ignored, because the running one already
+measures at the present supply and temperature. An even N breaks a tie with the group's last
+decision, which adds no bias. N = 7 comes from the residual records below: from 5 to 7 the rms falls
+by 0.017 mV, and 9 gains 0.004 mV for 16 periods more.
+
+- benches/logic/cmp_ctrl_tb.sv adds calibration after reset and on request, a request during a
+  path change, trim_load and reset in the middle of a calibration, and replays every search against
+  its recorded decisions (MSB first, lower bits at 0, half step last).
+- benches/logic/cmp_ctrl_cal_tb.sv runs the calibration against a behavioural comparator with an
+  offset, a step of 0.2 to 0.4 mV and seeded Gaussian noise. Without noise it checks that every
+  offset from -12 to +12 mV ends within half a step; with noise it prints the residual for N = 1 to
+  9.
+
+## Offset trim
+
+Untrimmed, the threshold spreads about 2.5 mV sigma against the 2 mV that the comparator resolves.
+The trim that cancels it is built, drawn and simulated on branch trim-in-core, and is not in this
+release, because drawn into the core it costs rows that the core meets without it (below). This
+release carries the parts that stand alone: cmp_ctrl's calibration (section Control logic), the
+extraction with joined fingers that makes the trim affordable to simulate, and the model's records.
+
+### The trim on branch trim-in-core
+
+- trim_dac steers a binary-weighted current between the preamp's load nodes, so the preamp output
+  moves by (I_p - I_n) R_L, which is (I_p - I_n)/(gm alpha) at the input. The top-plate reset stays
+  on the one vcm node. 127 NMOS unit fingers (0.5 by 40 um, about 42 nA each) in seven groups sink
+  from pre_p for a set bit and from pre_n for a clear one, a half unit on pre_n centres code 64 and
+  moves to vdd for the calibration's last decision, and a PMOS pair returns half the sum to each
+  node. The switches are one 0.3 um finger a unit, both gates of a pair come from inverters on the
+  block's own vdd, and every gate carries about 16 fF a finger of MIM.
+- The zero-input path: S1c (two 14/0.5 um switches, inn to bp and inn to bn) on phi1_cal, and
+  sel_cal with phi1_cal in phase_gen beside the other selects.
+- The drawn core, 178 by 223 um, with the units in a row of their own, interleaved so every
+  group's centroid is the row's centre.
+- benches/trim.py (calibration on the static trim pins, then the threshold with that code from a
+  1 mV bracket; and the groups' shares of the preamp output about the middle code, referred by the
+  run's gain and alpha), benches/calibration.sp (cmp_ctrl co-simulated, calibrating after reset,
+  then 0.4 mV decisions at 0.2 and 0.5 V), their rows and the planted fault trim_gates.
+
+The failures met on the way, each with its runs, are in doc/failures.rst (section Offset trim):
+PMOS units that left saturation in the StrongARM's reset kick, switch gates moved by the kicks,
+supply steps through the pre_p gates, and the drawn trim's load on the preamp output. The
+sign-off run of that line (extracted core, stopped after its spec check) gave:
+
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| trim_residual | within 0.3 mV | -0.46 to -0.11 mV | trim, typical, 6 samples |
+| trim_step | at most 0.4 mV | 0.36 to 0.43 mV | trim_steps, typical, 6 samples |
+| trim_monotonic | above 0 | 0.28 mV at least | trim_steps, typical, 6 samples |
+| trim_range | at least 12 mV | 21.4 mV at least | trim_steps, typical, 6 samples |
+| calibration_typical | 0 wrong | 0 and 2 of 8 wrong | calibration, typical, samples 1 and 2 |
+| testbus_agreement | at most 0.5 mV | 0.539 mV | testbus, fast_cold sample 3 |
+| systematic_offset | at most 0.5 mV | 0.502 mV | model, typical |
+| supply_shift | at most 2 mV | 1.95 mV | supply, slow_hot sample 3 |
+
+The drawn trim adds about 95 fF of wiring to each preamp output, and the preamp's gain at the
+latch_clk rise falls from 5.3 to 3.6 at typical. The switch row has to move next to the preamp's
+loads before the trim can enter the core; signoff/pending lists the trim's parts and rows.
+
+### Model of the trim
+
+model/trim.py holds the trim's one term, (I_n - I_p)/(gm alpha) at the input, zero at the middle
+code, where every other term of the model is read, so the trim is never counted twice. It runs
+the calibration as cmp_ctrl does and prints two records (`python3 -m model.trim`):
+
+- The residual after calibration with the transistors' noise, over 4,000 offsets of 2.5 mV sigma,
+  with a step of 0.3 mV:
+
+| Noise (rms) | N | Residual rms | Worst | Within 0.3 mV |
+|---|---|---|---|---|
+| 0.27 mV | 1 | 0.2124 mV | 0.7927 mV | 84.4% |
+| 0.27 mV | 4 | 0.1590 mV | -0.5738 mV | 94.5% |
+| 0.27 mV | 7 | 0.1301 mV | 0.4498 mV | 98.4% |
+| 0.27 mV | 8 | 0.1312 mV | 0.4513 mV | 98.5% |
+| 0.32 mV | 1 | 0.2416 mV | 0.8660 mV | 78.6% |
+| 0.32 mV | 4 | 0.1762 mV | -0.6682 mV | 91.3% |
+| 0.32 mV | 7 | 0.1439 mV | -0.5314 mV | 96.7% |
+| 0.32 mV | 8 | 0.1407 mV | -0.6105 mV | 97.3% |
+
+- The drift after calibration against the temperature change since, for the trim's own term,
+  whose step grows as absolute temperature (the pair's gm is I/(n kT/q)): calibrated at 27 C on an
+  untrimmed offset of 7.5 mV, the threshold moves by -1.674 mV at -40 C and +2.449 mV at 125 C. The
+  untrimmed threshold's own drift is not in this record.
 
 ## Own rule check
 
@@ -409,21 +528,29 @@ schematic and the layout script together and are rebuilt by `make layout`:
 
 ## Run time
 
-Both runs below are `.ci/run` in a fresh clone with ../shared beside it and an empty HOME, timed
-with `time` on the same machine in one session: 8 cores (AMD EPYC, one thread a core). CPU minutes
-are user plus sys. Experiments of one to four ngspice processes ran beside the run of 771e153 for
-part of its time, which lengthens its wall time more than its CPU minutes. Nothing else ran beside
-the run of c5d08b7.
+Every run below is `.ci/run` in a fresh clone with ../shared beside it and an empty HOME, timed
+with `time` on the same machine: 8 cores (AMD EPYC, one thread a core). CPU minutes are user plus
+sys. Experiments of one to four ngspice processes ran beside the run of 771e153 for part of its
+time, which lengthens its wall time more than its CPU minutes. Nothing else ran beside the run of
+c5d08b7. One ngspice process of a trim experiment ran beside the run of b0b7aad.
 
 | Commit | Wall | CPU | Verdicts |
 |---|---|---|---|
 | 771e153, before | 35.5 min | 232.4 CPU-min (231.2 user, 1.2 sys) | comparator and core SIGNOFF PASS |
 | c5d08b7, after | 15.2 min | 92.5 CPU-min (91.8 user, 0.8 sys) | comparator and core SIGNOFF PASS |
+| b0b7aad, this release | 14.5 min | 84.4 CPU-min (83.5 user, 0.9 sys) | comparator and core SIGNOFF PASS |
 
-The run after takes 39.8% of the CPU of the run before, on the same rows, samples and corners,
+This release takes 36.3% of the CPU of 771e153, with the joined extraction, the calibration's
+logic benches and one more planted fault, and the results above and the datasheet name its run.
+On branch trim-in-core, measured a run at a time, the calibration bench took 4.5 CPU-minutes a
+sample (two samples, and as much again for its fault), the two trim benches about 21 s a sample
+(24 samples, and 2 minutes for the trim fault), and the trim's devices made a run of the offset
+bench a quarter slower (schematic, typical).
+
+The run of c5d08b7 takes 39.8% of the CPU of the run before, on the same rows, samples and corners,
 with every planted fault still caught. On a machine with 2 cores its CPU minutes come to about
-46 minutes of wall time, some more where one long run holds a core alone, inside CI's 120. The
-results above and the datasheet name this run.
+46 minutes of wall time, some more where one long run holds a core alone, inside CI's 120, and
+this release's 84.4 to about 42.
 
 Where the time went, as the sum of each run's wall time (one thread a run, eight side by side, so
 the figures also carry some contention), in seconds:
@@ -439,9 +566,10 @@ the figures also carry some contention), in seconds:
 | function_long, function, noise, power, overload, flow | 15 | 795 | 710 | | |
 
 The tests of the measurement code took 750 CPU-seconds at 771e153, with other work beside them,
-and take 170 now, with the new search's own tests (`python3 -m pytest -q -n 8 tests`). One of
-them, which runs function_long with cmp_ctrl's kit-cell netlist, alone takes 143 s, so their wall
-time fell only from 297 s to 146 s.
+and 170 at c5d08b7, with the new search's own tests (`python3 -m pytest -q -n 8 tests`). One of
+them, which ran function_long with cmp_ctrl's kit-cell netlist, alone took 143 s, so their wall
+time fell only from 297 s to 146 s. With the calibration that netlist timed out at 600 s; the test
+now co-simulates cmp_ctrl's RTL and takes 6 s, and all 324 tests take 30 s on 6 workers.
 
 What was tried, with its measured effect (offset bench unless named, extracted core):
 

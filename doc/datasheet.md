@@ -26,9 +26,12 @@ with one idle period at every change, and registers the decision.
 | sel_chan, sel_bus | in | path selects from cmp_ctrl, never both high |
 | q, qb | out | decision, q = 1 when inp - inn exceeds the threshold |
 
-cmp_ctrl: clk, rst_n (asynchronous reset), test_en (static test pin) and q in; sel_chan, sel_bus,
-trip (q registered on the rising clk edge) and valid out. valid is low through reset, the period
-with both selects low and the first decision after it.
+cmp_ctrl: clk, rst_n (asynchronous reset), test_en (static test pin), cal_req (calibration
+request), trim_load with trim_in[6:0] (tester code) and q in; sel_chan, sel_bus, sel_cal,
+trim[6:0], trim_half, cal_done, trip (q registered on the rising clk edge) and valid out. valid is
+low through reset, a calibration, the period with the selects low and the first decision after
+it. The comparator of this release has no trim and no zero-input path, so cmp_ctrl is held on its
+middle code with trim_load and sel_cal is left open (README, section Offset trim).
 
 ## Operating conditions
 
@@ -57,36 +60,38 @@ doc/crossings.rst.
 Every figure comes from the clean-clone CI run recorded in the README (section Run time), which
 runs `signoff run` on signoff/comparator.toml and signoff/core.toml, except where a make target is
 named. The source says what was simulated: the extracted core is the drawn sampler, preamplifier and
-StrongARM as Magic extracts them (capacitance only), with the phase generator, bias and SR latch as
+StrongARM as Magic extracts them (capacitance only, parallel fingers joined), with the phase generator, bias and SR latch as
 schematics with kit junction areas and estimated wire loads. The specification sets cm_shift,
 supply_shift, noise, power and testbus_agreement on the schematic; we run them on the extracted
 core as well, which is the stricter test. The margin is the distance to the limit.
 
 | Row | Specification | Worst figure | Corner | Margin | Source | Run |
 |---|---|---|---|---|---|---|
-| Offset sigma before trim | at most 5 mV | 2.49 mV | fast_cold (2.18 to 2.49 over the corners) | 2.51 mV | extracted core, 30 mismatch samples a corner | offset |
-| Offset sigma, stretch | 3 mV | 2.49 mV | fast_cold | 0.51 mV | extracted core, 30 samples a corner | offset |
-| Delay, latch_clk to q at 2 mV beyond the threshold | at most 3 ns | 1.86 ns | slow_hot (1.51 at slow_cold) | 1.14 ns | extracted core, both edges at 0.2 and 0.5 V after 300 mV of the other sign | delay |
-| Threshold shift over 0.2 to 0.5 V common mode | at most 1.5 mV | 0.121 mV | fast_cold, sample 5 of 6 | 1.38 mV | extracted core, mismatch samples | cm_shift |
-| Threshold shift under a 60 mVpp supply square wave | at most 2 mV | 0.137 mV | slow_hot, sample 1 of 4 | 1.86 mV | extracted core, edges at four phases, mismatch samples | supply |
-| Input-referred noise at 125 C | at most 0.8 mV rms | 0.322 mV | fast_cold at 125 C | 0.478 mV | estimate from .noise of three frozen phases plus sampled kT/C, extracted core | noise |
+| Offset sigma before trim | at most 5 mV | 1.79 mV | fast_cold (1.45 to 1.79 over the corners) | 3.21 mV | extracted core, 30 mismatch samples a corner | offset |
+| Offset sigma, stretch | 3 mV | 1.79 mV | fast_cold | 1.21 mV | extracted core, 30 samples a corner | offset |
+| Delay, latch_clk to q at 2 mV beyond the threshold | at most 3 ns | 1.74 ns | slow_hot (1.40 at slow_cold) | 1.26 ns | extracted core, both edges at 0.2 and 0.5 V after 300 mV of the other sign | delay |
+| Threshold shift over 0.2 to 0.5 V common mode | at most 1.5 mV | 0.112 mV | typical, sample 6 of 6 | 1.39 mV | extracted core, mismatch samples | cm_shift |
+| Threshold shift under a 60 mVpp supply square wave | at most 2 mV | 0.150 mV | slow_hot, sample 1 of 4 | 1.85 mV | extracted core, edges at four phases, mismatch samples | supply |
+| Input-referred noise at 125 C | at most 0.8 mV rms | 0.321 mV | fast_cold at 125 C | 0.479 mV | estimate from .noise of three frozen phases plus sampled kT/C, extracted core | noise |
 | Supply power at 20 MS/s, bias current included | at most 200 uW | 143 uW | typical | 57 uW | extracted core, average over 10 cycles | power |
-| Test-bus offset against channel offset | at most 0.5 mV | 0.291 mV | fast_cold, sample 5 of 6 | 0.209 mV | extracted core, mismatch samples | testbus |
-| Hysteresis (printed, no limit) | none | 0.054 mV | slow_hot | | extracted core | delay |
-| Wrong decisions, long run | 0 | 0 of 29, control logic 0 wrong | typical | | extracted core, cmp_ctrl in kit cells at transistor level | function_long |
+| Test-bus offset against channel offset | at most 0.5 mV | 0.166 mV | fast_cold, sample 6 of 6 | 0.334 mV | extracted core, mismatch samples | testbus |
+| Hysteresis (printed, no limit) | none | 0.051 mV | slow_hot | | extracted core | delay |
+| Wrong decisions, long run | 0 | 0 of 29, control logic 0 wrong | typical | | extracted core, cmp_ctrl's RTL co-simulated | function_long |
 | Wrong decisions at 2 mV after 300 mV | 0 | 0 of 14 | every corner | | extracted core | function |
-| Held output excursion (within function) | at most 10% of vdd | 2.62% | slow_hot | 7.4% of vdd | extracted core | function |
-| Model against transistors, threshold over common mode | at most 0.5 mV | 0.033 mV | fast_cold, sample 2 of 3 | 0.467 mV | model fitted at 0.2 and 0.5 V against the extracted core at 0.25, 0.35 and 0.45 V, same sample | model |
-| Systematic offset of the model's charge and preamp terms (own row) | at most 0.5 mV | 0.116 mV | fast_cold, nominal (0.079 to 0.116) | 0.384 mV | model from the extracted core | model |
-| Overload residue after a 20 ns phi1 (own row) | at most 50 uV | 13.0 uV | slow_cold | 37 uV | extracted core | overload |
+| Held output excursion (within function) | at most 10% of vdd | 2.60% | slow_hot | 7.4% of vdd | extracted core | function |
+| Model against transistors, threshold over common mode | at most 0.5 mV | 0.013 mV | slow_hot, sample 2 of 3 | 0.487 mV | model fitted at 0.2 and 0.5 V against the extracted core at 0.25, 0.35 and 0.45 V, same sample | model |
+| Systematic offset of the model's charge and preamp terms (own row) | at most 0.5 mV | 0.114 mV | slow_hot, nominal (0.079 to 0.114) | 0.386 mV | model from the extracted core | model |
+| Overload residue after a 20 ns phi1 (own row) | at most 50 uV | 9.3 uV | slow_cold | 40.7 uV | extracted core | overload |
 | Core function (core configuration) | 0 | 0 of 14 | every corner | | extracted core alone, with DRC and LVS clean | function in signoff/core.toml |
-| Control logic bench and reset test | 0 failed checks | 0 of 1,275 | no corner | | RTL in Icarus | logic |
-| Control logic setup slack, 5% derate | at least 0 | 9.63 ns | slow Liberty corner | 9.63 ns | routed layout, OpenROAD | flow |
-| Control logic hold slack, 5% derate | at least 0 | 0.111 ns | fast Liberty corner | 0.111 ns | routed layout, OpenROAD | flow |
+| Control logic bench and reset test | 0 failed checks | 0 of 38,117 | no corner | | RTL in Icarus | logic |
+| Control logic setup slack, 5% derate | at least 0 | 9.13 ns | slow Liberty corner | 9.13 ns | routed layout, OpenROAD | flow |
+| Control logic hold slack, 5% derate | at least 0 | 0.108 ns | fast Liberty corner | 0.108 ns | routed layout, OpenROAD | flow |
 | Control logic routing violations | 0 | 0 | | | routed layout, OpenROAD | flow |
 
 The model gives these figures beside the rows (`make records`, typical, mismatch sample 1 of the
-model bench with its supply runs, extracted core):
+model bench with its supply runs, extracted core with a draw for each finger). They come from the
+CI run of c5d08b7 and were not drawn again for this release, whose draws differ (README, section
+Results):
 
 | Figure | Model | Transistors |
 |---|---|---|
@@ -182,8 +187,9 @@ one core.
 
 ## Curves
 
-Each curve is committed with the command that draws it. `make records` draws all of them except
-the layout: the model's records from mismatch sample 1 of the model bench at typical with its supply
+Each curve is committed with the command that draws it, and all of them except the layout come
+from the CI run of c5d08b7; they were not drawn again for this release. `make records` draws all of
+them except the layout: the model's records from mismatch sample 1 of the model bench at typical with its supply
 runs, from the supply bench on the same sample and from the noise bench at typical and 125 C, and
 the delay curve from a run at slow_hot.
 

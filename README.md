@@ -510,10 +510,13 @@ CI runs it on the built core (0 violations of either rule).
 ## Open items and faults
 
 `signoff/pending` lists every row and part that is not met or not built yet, and CI prints it.
-It is empty: every row of the specification is met, and every cell and fault is built.
+Every row of the specification is met. What it lists is the offset trim (section Offset trim):
+trim_dac and the zero-input path, which are built on branch trim-in-core but not in this core, the
+trim's own rows and faults, which wait for them, and its crossings.
 
-Five planted faults are caught by the faults check of `signoff run`. Those in the core patch its
-schematic and the layout script together and are rebuilt by `make layout`:
+Six planted faults are caught by the faults check of `signoff run`. Those in the core patch its
+schematic and the layout script together and are rebuilt by `make pex`, or by `make layout` for the
+LVS fault:
 
 - tests/faults/strongarm_reset.patch removes the reset device of a StrongARM inner node, and fails
   function_corners in signoff/comparator.toml.
@@ -525,6 +528,8 @@ schematic and the layout script together and are rebuilt by `make layout`:
   signoff/core.toml.
 - tests/faults/changeover.patch lets cmp_ctrl raise the new select at the edge where the old one
   falls, and fails logic_bench.
+- tests/faults/calibration_lsb.patch makes cmp_ctrl's calibration try the bits from the LSB, and
+  fails logic_bench.
 
 ## Run time
 

@@ -424,7 +424,8 @@ by 0.017 mV, and 9 gains 0.004 mV for 16 periods more.
 
 ## Offset trim
 
-Untrimmed, the threshold spreads about 2.5 mV sigma against the 2 mV that the comparator resolves.
+Untrimmed, the threshold spreads 1.45 to 1.79 mV sigma in this release's run (2.18 to 2.49 mV with
+the earlier draws), against the 2 mV that the comparator resolves.
 The trim that cancels it is built, drawn and simulated on branch trim-in-core, and is not in this
 release, because drawn into the core it costs rows that the core meets without it (below). This
 release carries the parts that stand alone: cmp_ctrl's calibration (section Control logic), the
@@ -490,8 +491,12 @@ the calibration as cmp_ctrl does and prints two records (`python3 -m model.trim`
 
 - The drift after calibration against the temperature change since, for the trim's own term,
   whose step grows as absolute temperature (the pair's gm is I/(n kT/q)): calibrated at 27 C on an
-  untrimmed offset of 7.5 mV, the threshold moves by -1.674 mV at -40 C and +2.449 mV at 125 C. The
-  untrimmed threshold's own drift is not in this record.
+  untrimmed offset of -7.5 mV (code 89), the threshold moves by -1.674 mV at -40 C and +2.449 mV
+  at 125 C. The untrimmed threshold's own drift is not in this record. The drawn trim on branch
+  trim-in-core does not follow this law across the corners: its steps run from 0.22 mV at
+  slow_cold to 0.45 mV at fast_cold, because the preamp's gain at the latch_clk rise moves with
+  the corner, so its drift has to come from its own bench at one process and several
+  temperatures, which has not run.
 
 ## Own rule check
 

@@ -494,9 +494,9 @@ the calibration as cmp_ctrl does and prints two records (`python3 -m model.trim`
   untrimmed offset of -7.5 mV (code 89), the threshold moves by -1.674 mV at -40 C and +2.449 mV
   at 125 C. The untrimmed threshold's own drift is not in this record. The drawn trim on branch
   trim-in-core does not follow this law across the corners: its steps run from 0.21 mV at
-  slow_cold to 0.45 mV at fast_cold (trim_steps, 2 samples a corner), because the preamp's gain at the latch_clk rise moves with
-  the corner, so its drift has to come from its own bench at one process and several
-  temperatures, which has not run.
+  slow_cold to 0.45 mV at fast_cold (trim_steps, 2 samples a corner), because the preamp's gain
+  at the latch_clk rise moves with the corner, so its drift has to come from its own bench at one
+  process and several temperatures, which has not run.
 
 ## Own rule check
 

@@ -310,9 +310,11 @@ Drawn trim loads the preamp output (open)
    3.2 to 3.45 mV and the overload residue to 46.5 uV at slow_hot, against 0.137 mV, 2.49 mV and
    13.0 uV before. Not fixed: the trim stays out of the core. The switch row is as wide as the
    unit row, so pre_p and pre_n run beside the group tracks over 144 um. The switches have to
-   stand next to the preamp's loads. The PMOS pair that returns the units' sum also hangs about
-   0.4 pF of gate on pgate, which sets vcm's current; whether it or the wiring raised supply_shift
-   is not yet known.
+   stand next to the preamp's loads. Part of the supply coupling is in the circuit: on the
+   schematic the trim alone gives a supply_shift of 0.50 mV at slow_hot, nearly all of it from the
+   edge at the phi2 rise and the same on both samples (supply bench, 2 samples). The PMOS pair that
+   returns the units' sum hangs about 0.4 pF of gate on pgate, which sets vcm's current, and is the
+   first suspect; it has not been tried apart.
 
 Sweep of the trim over 128 codes
    A dc sweep of the code through the whole comparator took 35 to 48 s a sample, mostly in gmin

@@ -308,7 +308,7 @@ trim is not in this release (README, section Offset trim).
      - The trim is a current steered between the preamp's load nodes, and S2 stays on the shared
        vcm.
      - overload_residue with the trim in the core: 46.5 uV at slow_hot (overload bench), met, against
-       13.0 uV without it
+       9.3 uV without it in this release
    * - T2
      - A plain successive approximation leaves a residual of up to one step, 0.39 to 0.52 mV with
        6 bits, and a calibration at vcm adds the common-mode shift, so a 0.5 mV residual row fails

@@ -308,9 +308,9 @@ Drawn trim loads the preamp output (open)
    core with the trim missed testbus_agreement (0.539 mV at fast_cold sample 3) and
    systematic_offset (0.502 mV at typical); supply_shift rose to 1.6 to 1.95 mV, offset sigma to
    3.2 to 3.45 mV and the overload residue to 46.5 uV at slow_hot, against 0.137 mV, 2.49 mV and
-   13.0 uV before. Not fixed: the trim stays out of the core. The switch row is as wide as the
-   unit row, so pre_p and pre_n run beside the group tracks over 144 um. The switches have to
-   stand next to the preamp's loads. Part of the supply coupling is in the circuit: on the
+   13.0 uV in the run of c5d08b7. Not fixed: the trim stays out of the core. The switch row is as
+   wide as the unit row, so pre_p and pre_n run beside the group tracks over 144 um. The switches
+   have to stand next to the preamp's loads. Part of the supply coupling is in the circuit: on the
    schematic the trim alone gives a supply_shift of 0.50 mV at slow_hot, nearly all of it from the
    edge at the phi2 rise and the same on both samples (supply bench, 2 samples). The PMOS pair that
    returns the units' sum hangs about 0.4 pF of gate on pgate, which sets vcm's current, and is the

@@ -313,11 +313,12 @@ Drawn trim loads the preamp output (open)
    have to stand next to the preamp's loads. Part of the supply coupling is in the circuit: on the
    schematic the trim alone gives a supply_shift of 0.50 mV at slow_hot, nearly all of it from the
    edge at the phi2 rise and the same on both samples (supply bench, 2 samples). Without the PMOS
-   pair that returns the units' sum it was 0.81 mV, so the pair is not the cause. A likely one, not
-   yet tried: every switch gate follows vdd through an inverter of the same size into a MIM that
-   grows with its group (16 fF to 1 pF), so after a supply step the gates of the larger groups lag
-   (about 3 ns for the MSB against 50 ps for the LSB), and at code 64 the MSB is alone on pre_p.
-   Inverters that grow with their group would give every gate one time constant.
+   pair that returns the units' sum it was 0.81 mV, so the pair is not the cause. Cause: every
+   switch gate follows vdd through an inverter of one size into a MIM that grows with its group
+   (16 fF to 1 pF), so after a supply step the gates of the larger groups lag, and at code 64 the
+   MSB is alone on pre_p. Inverters that grow with their group from the fourth on (2/1 um up to
+   32/16 um), so that every gate has about one time constant, gave 0.22 mV, with the phi2 edge's
+   share down to 0.06 mV (same bench, schematic). Not yet in the drawn trim.
 
 Sweep of the trim over 128 codes
    A dc sweep of the code through the whole comparator took 35 to 48 s a sample, mostly in gmin

@@ -61,7 +61,8 @@ The core is simulated as extracted from its layout (Magic, capacitance only, par
 joined), and the phase generator, bias and SR latch as schematics with kit junction areas and
 estimated wire loads. The control logic runs as RTL in Icarus, as a routed layout in OpenROAD, and
 in function_long as RTL co-simulated with the transistors. Every figure below is printed by `signoff run
-signoff/comparator.toml` in the clean-clone CI run recorded under Run time, at the corner named.
+signoff/comparator.toml` in the clean-clone CI run of this release recorded under Run time, at the
+corner named.
 The datasheet (doc/datasheet.md) gives each row with its margin and source.
 
 | Row | Specification | Worst figure | Where | Status |
@@ -342,13 +343,15 @@ systematic_offset. The bench exits non-zero on a missing or garbled record, a fa
 latch run that was not at its threshold, a record at a common mode where none belongs, or a step
 that does not move between the fit points.
 
-On mismatch samples 1 to 3 at the four corners (model bench, extracted core, the CI run of Run time)
-error_mv is 0.0012 to 0.0328 mV, worst at fast_cold sample 2, and the systematic offset at nominal
-is 0.079 to 0.116 mV. When the model still read e_s and Vos_pre at the compared points and Vos_latch
-at 0.35 V, the same samples gave 0.001 to 0.018 mV. The figure rose because the model now predicts.
-Its largest errors (0.017 to 0.033 mV, sample 2 at every corner) grow towards 0.45 V, where the
-model's threshold falls with the common mode and the transistors' rises. We have not traced which term carries this; a Vos_latch that moves
-with the common mode, left out below, would.
+On mismatch samples 1 to 3 at the four corners (model bench, extracted core with a draw for each
+finger, the CI run of c5d08b7) error_mv was 0.0012 to 0.0328 mV, worst at fast_cold sample 2, and
+the systematic offset at nominal 0.079 to 0.116 mV. When the model still read e_s and Vos_pre at
+the compared points and Vos_latch at 0.35 V, the same samples gave 0.001 to 0.018 mV. The figure
+rose because the model now predicts. Its largest errors (0.017 to 0.033 mV, sample 2 at every
+corner) grow towards 0.45 V, where the model's threshold falls with the common mode and the
+transistors' rises. We have not traced which term carries this; a Vos_latch that moves with the
+common mode, left out below, would. With the joined fingers of this release (CI run of b0b7aad)
+the new draws give 0.004 to 0.013 mV, again worst on sample 2, and 0.079 to 0.114 mV.
 
 ### Supply coupling and noise
 

@@ -60,10 +60,10 @@ high with the middle code through reset, and cmp_ctrl behaves as before, edge fo
 The core is simulated as extracted from its layout (Magic, capacitance only, parallel fingers
 joined), and the phase generator, bias and SR latch as schematics with kit junction areas and
 estimated wire loads. The control logic runs as RTL in Icarus, as a routed layout in OpenROAD, and
-in function_long as RTL co-simulated with the transistors. Every figure below is printed by `signoff run
-signoff/comparator.toml` in the clean-clone CI run of this release recorded under Run time, at the
-corner named.
-The datasheet (doc/datasheet.md) gives each row with its margin and source.
+in function_long as RTL co-simulated with the transistors. Every figure below is printed by
+`signoff run signoff/comparator.toml` in the clean-clone CI run of this release recorded under Run
+time, at the corner named. The datasheet (doc/datasheet.md) gives each row with its margin and
+source.
 
 | Row | Specification | Worst figure | Where | Status |
 |---|---|---|---|---|

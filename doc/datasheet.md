@@ -12,7 +12,9 @@ weak inversion amplifies it by about 5, a StrongARM latch resolves it 1.5 to 3.5
 a NAND SR latch holds the decision for the rest of the period. Static selects connect the sampling
 network to a differential test bus instead of the channel, so that a tester can sweep the input
 and find the 50% point. The control logic cmp_ctrl synchronises the test pin, drives the selects
-with one idle period at every change, and registers the decision.
+with one idle period at every change, and registers the decision. It also calibrates an offset
+trim from a zero-input path, which this release of the comparator does not yet carry, so it is
+held on its middle code.
 
 ## Ports
 

@@ -545,16 +545,20 @@ Every run below is `.ci/run` in a fresh clone with ../shared beside it and an em
 with `time` on the same machine: 8 cores (AMD EPYC, one thread a core). CPU minutes are user plus
 sys. Experiments of one to four ngspice processes ran beside the run of 771e153 for part of its
 time, which lengthens its wall time more than its CPU minutes. Nothing else ran beside the run of
-c5d08b7. One ngspice process of a trim experiment ran beside the run of b0b7aad.
+c5d08b7. One ngspice process of a trim experiment ran beside the run of b0b7aad, and nothing beside
+the run of 405fb82, which differs from it only in documents and the pending list's text and gave
+the same figures.
 
 | Commit | Wall | CPU | Verdicts |
 |---|---|---|---|
 | 771e153, before | 35.5 min | 232.4 CPU-min (231.2 user, 1.2 sys) | comparator and core SIGNOFF PASS |
 | c5d08b7, after | 15.2 min | 92.5 CPU-min (91.8 user, 0.8 sys) | comparator and core SIGNOFF PASS |
 | b0b7aad, this release | 14.5 min | 84.4 CPU-min (83.5 user, 0.9 sys) | comparator and core SIGNOFF PASS |
+| 405fb82, this release | 13.4 min | 78.3 CPU-min (77.5 user, 0.8 sys) | comparator and core SIGNOFF PASS |
 
-This release takes 36.3% of the CPU of 771e153, with the joined extraction, the calibration's
-logic benches and one more planted fault, and the results above and the datasheet name its run.
+This release takes 33.7% of the CPU of 771e153 (405fb82, with nothing beside it), with the joined
+extraction, the calibration's logic benches and one more planted fault. The results above and the
+datasheet name the run of b0b7aad, whose figures the run of 405fb82 repeats exactly.
 On branch trim-in-core, measured a run at a time, the calibration bench took 4.5 CPU-minutes a
 sample (two samples, and as much again for its fault), the two trim benches about 21 s a sample
 (24 samples, and 2 minutes for the trim fault), and the trim's devices made a run of the offset
@@ -563,7 +567,7 @@ bench a quarter slower (schematic, typical).
 The run of c5d08b7 takes 39.8% of the CPU of the run before, on the same rows, samples and corners,
 with every planted fault still caught. On a machine with 2 cores its CPU minutes come to about
 46 minutes of wall time, some more where one long run holds a core alone, inside CI's 120, and
-this release's 84.4 to about 42.
+this release's 78.3 to about 39.
 
 Where the time went, as the sum of each run's wall time (one thread a run, eight side by side, so
 the figures also carry some contention), in seconds:

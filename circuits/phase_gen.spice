@@ -31,7 +31,7 @@ XM21 chan_b phi1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
 XM22 chan_b sel_chan vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
 XM23 chan_b phi1 chan_stack vss sg13_lv_nmos w=3u l=0.13u ng=1
 XM24 chan_stack sel_chan vss vss sg13_lv_nmos w=3u l=0.13u ng=1
-XM25 phi1_chan chan_b vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6 ; two 10u/0.5u switch gates
+XM25 phi1_chan chan_b vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6 ; two 14u/0.5u switch gates
 XM26 phi1_chan chan_b vss vss sg13_lv_nmos w=12u l=0.13u ng=3
 
 * BUS SELECT
@@ -39,7 +39,7 @@ XM27 bus_b phi1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
 XM28 bus_b sel_bus vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
 XM29 bus_b phi1 bus_stack vss sg13_lv_nmos w=3u l=0.13u ng=1
 XM30 bus_stack sel_bus vss vss sg13_lv_nmos w=3u l=0.13u ng=1
-XM31 phi1_bus bus_b vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6 ; two 10u/0.5u switch gates
+XM31 phi1_bus bus_b vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6 ; two 14u/0.5u switch gates
 XM32 phi1_bus bus_b vss vss sg13_lv_nmos w=12u l=0.13u ng=3
 
 * PHI2, NOR OF CLK AND BOTH PHI1 OUTPUTS

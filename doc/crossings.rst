@@ -115,16 +115,16 @@ Every target is met at every crossing.
      - slow_hot_bcs
      - fast_cold_wcs
    * - phi1a lead, ns (> 0)
-     - 0.55
+     - 0.56
      - 0.39
      - 0.29
-     - 0.57
-     - 0.25
+     - 0.58
+     - 0.26
    * - nonoverlap, ns (at least 0.2)
      - 0.55
      - 0.37
      - 0.27
-     - 0.57
+     - 0.58
      - 0.23
    * - latch_clk after phi2, ns (1.5 to 3.5)
      - 2.96
@@ -139,19 +139,22 @@ Every target is met at every crossing.
      - 24.6
      - 24.8
    * - edge, ps (at most 150)
-     - 87
-     - 81
-     - 64
-     - 102
-     - 53
+     - 97
+     - 91
+     - 73
+     - 115
+     - 60
    * - power, uW
-     - 15.0
-     - 19.6
-     - 33.6
-     - 15.4
-     - 29.0
+     - 15.6
+     - 20.3
+     - 34.8
+     - 16.1
+     - 30.1
 
-The nonoverlap is the smaller of the two edges (nonoverlap_fall_ns and nonoverlap_rise_ns).
+The nonoverlap is the smaller of the two edges (nonoverlap_fall_ns and nonoverlap_rise_ns). The
+bench loads phi1_chan and phi1_bus with two 14 um switch gates each, as S1 is drawn; the first
+figures of this table were taken with 10 um, which gave edges 6 to 13 ps faster. This table was
+run again for the phase generator alone.
 
 Sampler
 ~~~~~~~

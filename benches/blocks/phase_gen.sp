@@ -24,10 +24,10 @@ Vsel_bus sel_bus 0 {vdd*sel_bus_level}
 xdut clk sel_chan sel_bus phi1_chan phi1_bus phi1a phi2 latch_clk vdd 0 phase_gen
 
 * SWITCH GATE LOADS
-XMchan1 switch_input phi1_chan switch_input 0 sg13_lv_nmos w={10u*load} l=0.5u
-XMchan2 switch_input phi1_chan switch_input 0 sg13_lv_nmos w={10u*load} l=0.5u
-XMbus1 switch_input phi1_bus switch_input 0 sg13_lv_nmos w={10u*load} l=0.5u
-XMbus2 switch_input phi1_bus switch_input 0 sg13_lv_nmos w={10u*load} l=0.5u
+XMchan1 switch_input phi1_chan switch_input 0 sg13_lv_nmos w={14u*load} l=0.5u
+XMchan2 switch_input phi1_chan switch_input 0 sg13_lv_nmos w={14u*load} l=0.5u
+XMbus1 switch_input phi1_bus switch_input 0 sg13_lv_nmos w={14u*load} l=0.5u
+XMbus2 switch_input phi1_bus switch_input 0 sg13_lv_nmos w={14u*load} l=0.5u
 XMtop1 switch_top phi1a switch_top 0 sg13_lv_nmos w={8u*load} l=0.5u
 XMtop2 switch_top phi1a switch_top 0 sg13_lv_nmos w={8u*load} l=0.5u
 XMshort switch_input phi2 switch_input 0 sg13_lv_nmos w={8u*load} l=0.5u

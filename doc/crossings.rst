@@ -153,7 +153,7 @@ Every target is met at every crossing.
 
 The nonoverlap is the smaller of the two edges (nonoverlap_fall_ns and nonoverlap_rise_ns). The
 bench loads phi1_chan and phi1_bus with two 14 um switch gates each, as S1 is drawn; the first
-figures of this table were taken with 10 um, which gave edges 6 to 13 ps faster. This table was
+figures of this table were taken with 10 um, which gave edges 7 to 13 ps faster. This table was
 run again for the phase generator alone.
 
 Sampler

@@ -16,10 +16,11 @@ CROSSING_LOGS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING
 test: unit layout rules signoff
 
 # Measurement code against stand-ins with known answers; function_long's stand-in run needs cmp_ctrl
-unit: netlist cosim
+unit: cosim
 	$(PYTHON) -m pytest -q -n $(JOBS) tests
 
-# cmp_ctrl on the kit's cells for ngspice, build/logic/cmp_ctrl.spice
+# cmp_ctrl on the kit's cells for ngspice, build/logic/cmp_ctrl.spice, which only the block bench
+# benches/blocks/cmp_ctrl.sp reads
 netlist:
 	$(PYTHON) flow/netlist.py
 
@@ -50,7 +51,7 @@ layout:
 
 # The netlist that sign-off simulates: Magic's extraction of the drawn core, with the fingers of
 # each set of parallel devices joined into one device, as LVS joins them. Extracted finger by
-# finger, the 128 trim units alone doubled the time of every transient.
+# finger, 141 trim devices doubled the time of each Newton iteration of a search run.
 pex: layout
 	rm -rf build/extracted build/pex
 	$(SIGNOFF) extract layout/extract.toml comparator_core --to build/extracted
@@ -61,13 +62,13 @@ rules: layout
 	$(PYTHON) layout/rules.py build/gds/comparator_core.gds
 
 # Every configuration, whole; only a last line of SIGNOFF PASS is signed off
-signoff: pex netlist cosim
+signoff: pex cosim
 	@for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 
-demo: pex netlist cosim
+demo: pex cosim
 	$(SIGNOFF) sim signoff/comparator.toml function_long --corner typical
 	@grep -E '^(decision|sequence):' $(DEMO_LOG)
 
@@ -89,7 +90,7 @@ build/crossings/%.log:
 # bench at typical. Rerun when a circuit or the layout changes; a stale guess only costs time.
 OPERATING_POINT_LOG := build/operating_point/spec/offset/typical_sample_1/run.log
 
-operating_point: pex netlist
+operating_point: pex
 	$(SIGNOFF) sim signoff/comparator.toml offset --corner typical --samples 2 -j 2 --out build/operating_point
 	$(PYTHON) benches/operating_point.py $(OPERATING_POINT_LOG) --out benches/operating_point.spice \
 		--source "the last operating point of the offset bench at typical, mismatch sample 1, extracted core"

@@ -64,10 +64,9 @@ def run_bench(bench, dut, params=None, timeout=600, control=None, strict=True, k
     if len(body) == len(lines) - 1:
         raise RuntimeError(f"{bench}.sp includes no circuit to replace")
     extra = [f".param {name}={value}" for name, value in (params or {}).items()]
-    models = kit_models
-    deck = [lines[0], *(TYPICAL if models else []), *SETTINGS, f".include {STANDIN_CELLS}",
+    deck = [lines[0], *(TYPICAL if kit_models else []), *SETTINGS, f".include {STANDIN_CELLS}",
             f".include {Path(dut).resolve()}", *extra, *body]
-    plugins = ("psp103.osdi", "r3_cmc.osdi") if models else ()
+    plugins = ("psp103.osdi", "r3_cmc.osdi") if kit_models else ()
     with tempfile.TemporaryDirectory() as folder:
         folder = Path(folder)
         (folder / ".spiceinit").write_text(

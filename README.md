@@ -546,8 +546,9 @@ with `time` on the same machine: 8 cores (AMD EPYC, one thread a core). CPU minu
 sys. Experiments of one to four ngspice processes ran beside the run of 771e153 for part of its
 time, which lengthens its wall time more than its CPU minutes. Nothing else ran beside the run of
 c5d08b7. One ngspice process of a trim experiment ran beside the run of b0b7aad, and nothing beside
-the run of 405fb82, which differs from it only in documents and the pending list's text and gave
-the same figures.
+the runs of 405fb82 and 29d4655. 405fb82 differs from b0b7aad only in documents and the pending
+list's text, and 29d4655 also drops the kit-cell netlist that CI built and no bench read; both
+gave the same figures.
 
 | Commit | Wall | CPU | Verdicts |
 |---|---|---|---|
@@ -555,6 +556,7 @@ the same figures.
 | c5d08b7, after | 15.2 min | 92.5 CPU-min (91.8 user, 0.8 sys) | comparator and core SIGNOFF PASS |
 | b0b7aad, this release | 14.5 min | 84.4 CPU-min (83.5 user, 0.9 sys) | comparator and core SIGNOFF PASS |
 | 405fb82, this release | 13.4 min | 78.3 CPU-min (77.5 user, 0.8 sys) | comparator and core SIGNOFF PASS |
+| 29d4655, this release | 13.6 min | 78.7 CPU-min (77.9 user, 0.8 sys) | comparator and core SIGNOFF PASS |
 
 This release takes 33.7% of the CPU of 771e153 (405fb82, with nothing beside it), with the joined
 extraction, the calibration's logic benches and one more planted fault. The results above and the

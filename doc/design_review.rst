@@ -5,7 +5,7 @@ The plan was reviewed before any design work by reviewers who saw only the speci
 Their findings, each with a failing case worked by hand, are kept below with the fix that the plan
 took and the run that now covers it. A second reading of the plan later added case S1, a review of
 the first circuit cases C1 to C4, a review of the plan for the drawn core cases D1 to D5, a review
-of the finished comparator cases E1 to E4, and a review of the plan for the offset trim cases T1
+of the finished comparator cases E1 to E5, and a review of the plan for the offset trim cases T1
 to T5.
 
 Findings of the first review
@@ -236,7 +236,7 @@ Review of the comparator as specified
 -------------------------------------
 
 A clean-clone CI run of the finished comparator was read and timed, together with the model, its
-bench and the configuration. Four cases were found.
+bench and the configuration. Four cases were found, and a later reading of the documents added E5.
 
 .. list-table::
    :header-rows: 1
@@ -282,6 +282,12 @@ bench and the configuration. Four cases were found.
        from written guesses, and the stand-in tests load no kit model. On one machine the run fell
        from 232.4 to 92.5 CPU-minutes (39.8%), with every row, sample and corner kept.
      - README run time, before and after on one machine
+   * - E5
+     - cmp_ctrl was timed with q 5 ns after the clk fall, but q comes 6.25 ns after it at slow_hot
+       (delay bench, extracted core).
+     - optimistic constraint
+     - The delay bench prints clk_to_q_ns, and q's -max is 6.5 ns.
+     - clk_to_q (own row)
 
 Review of the plan for the offset trim
 --------------------------------------

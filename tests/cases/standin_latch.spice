@@ -1,5 +1,6 @@
 * Stand-in for the comparator with a latch, for tests of the measurement code only.
-* It holds inp - inn when clk falls. standin_rise_delay (or standin_fall_delay) after latch_clk
+* It holds inp - inn when clk falls, and latch_clk rises standin_phase_delay after the clk fall
+* and falls with the clk rise. standin_rise_delay (or standin_fall_delay) after latch_clk
 * rises, q takes the decision against standin_threshold + standin_hysteresis / 2 when q was 0, or
 * standin_threshold - standin_hysteresis / 2 when q was 1, and holds it through the next track
 * phase. q starts at q_start. outp and outn follow the held input as
@@ -23,7 +24,12 @@ bdecision decision vss v = v(held) + standin_hysteresis * (v(state_old) / v(vdd)
 xstrongarm latch_clk decision outp outn vdd vss standin_strongarm
 
 * CLOCKS
-blatch latch_clk vss v = v(vdd) - v(clk)
+* The phase delay is an RC that reaches half of vdd after R C ln 2, squared up again; 1 ps at the
+* least, as a capacitor of 0 F is refused
+bphase phase_in vss v = v(vdd) - v(clk)
+rphase phase_in phase_ramp 1k
+cphase phase_ramp vss {max(standin_phase_delay, 1e-12) / (1000 * 0.693147)}
+blatch latch_clk vss v = min(v(vdd) - v(clk), v(vdd) * 0.5 * (1 + tanh((v(phase_ramp) - 0.5 * v(vdd)) / 0.005)))
 bphi1a phi1a vss v = v(clk)
 bphi2 phi2 vss v = v(vdd) - v(clk)
 * Each delay is an RC that reaches half of vdd after R C ln 2, squared up again
@@ -50,3 +56,4 @@ rqb qb_drive qb 100
 rbias ibias vss 100k
 .ends comparator
 .param standin_threshold=0 standin_hysteresis=0 standin_rise_delay=0.5e-9 standin_fall_delay=0.5e-9
++ standin_phase_delay=0

@@ -29,11 +29,11 @@ offset trim, which is built and drawn on a branch but not yet in the core (secti
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
 | inp, inn | analog in | channel input, 0.2 to 0.5 V common mode, from a source of 1 kOhm or less |
-| tbp, tbn | analog in | differential test bus (2 kOhm and 2 pF a line in the datasheet's conditions) |
+| tbp, tbn | analog in | differential test bus (2 kOhm and 2 pF a line in the datasheet's conditions). Each level is applied in the hold phase at least 40 ns before its sampling clk fall, or held for two periods with the second decision read. A level moved by 300 mV at the start of tracking leaves the next decision at 2 mV wrong. |
 | clk | in | 20 MHz clock, high to track, the decision follows its falling edge |
 | ibias | in | 10 uA bench current into the pin |
 | sel_chan, sel_bus | in | static selects, never both high, both low for one period at a change |
-| q, qb | out | decision, q = 1 when inp - inn exceeds the threshold, valid about 5 ns after clk falls |
+| q, qb | out | decision, q = 1 when inp - inn exceeds the threshold. At 2 mV beyond the threshold the later q edge comes 6.25 ns after the clk fall at slow_hot and 5.99 ns at slow_cold (delay bench, extracted core, CI run of RUN). q comes later for smaller inputs (datasheet, Delay against overdrive). |
 
 The control logic cmp_ctrl (rtl/cmp_ctrl.sv) sits beside the comparator in the channel's digital
 block and drives its selects.
@@ -85,6 +85,7 @@ source.
 | logic_route | 0 violations | 0 | flow, detailed routing | met |
 | overload_residue (own row) | at most 50 uV | 9.3 uV | overload, slow_cold | met |
 | systematic_offset (own row) | at most 0.5 mV | 0.114 mV (0.079 to 0.114) | model, slow_hot, nominal | met |
+| clk_to_q (own row) | at most 6.5 ns, q's input delay in flow/constraint.sdc | 6.25 ns (5.99 at slow_cold) | delay, slow_hot | met |
 | core_function (core configuration) | 0 wrong decisions | 0 of 14 at each corner | function with the extracted core, `signoff run signoff/core.toml` | met |
 
 The held output of the SR latch moves at most 2.60% of vdd while the losing StrongARM output
@@ -267,13 +268,13 @@ No block has feedback and none is self-biased: the bias comes from the 10 uA ben
 preamplifier and the latches are open loop. So no stability or start-up row applies.
 
 The benches' measurement code (threshold search, decision sequence with its judgement of the held
-outputs and of cmp_ctrl's selects, trip and valid, delay, supply and common-mode shifts, test-bus
-difference, noise and power) is tested in tests/ against ideal stand-ins with known answers, and
-against stand-ins that never flip, never decide, glitch, carry no current or hold a stuck control
-logic, for which no figure may be printed or every wrong cycle must count. A stand-in run fails on
-any ngspice error, as a sign-off run does. The model, the model bench's reading of its runs, the
-readers of the logic bench, the flow's reports and the curves have their own tests with known
-answers and garbled inputs.
+outputs and of cmp_ctrl's selects, trip and valid, delay from latch_clk and from the clk fall,
+supply and common-mode shifts, test-bus difference, noise and power) is tested in tests/ against
+ideal stand-ins with known answers, and against stand-ins that never flip, never decide, glitch,
+carry no current or hold a stuck control logic, for which no figure may be printed or every wrong
+cycle must count. A stand-in run fails on any ngspice error, as a sign-off run does. The model, the
+model bench's reading of its runs, the readers of the logic bench, the flow's reports and the curves
+have their own tests with known answers and garbled inputs.
 
 ## Model
 
@@ -397,7 +398,10 @@ selects low and the first decision on the new path.
 - benches/logic.py runs both in Icarus and prints their failed checks as logic.failures.
 - benches/flow.py takes cmp_ctrl through the kit's OpenROAD flow (flow/) with the slow and fast
   Liberty corners and a 5% derate, then times the routed and extracted result with OpenSTA one
-  corner at a time, and reads the detailed router's violation count.
+  corner at a time, and reads the detailed router's violation count. flow/constraint.sdc has q
+  arrive 6.5 ns after the clk fall, which the row clk_to_q holds the comparator to. The worst setup
+  path is trim_in's 10 ns bound (9.13 ns of slack at the slow corner), and the paths from q keep
+  16.75 ns (flow, CI run of RUN).
 - function_long co-simulates cmp_ctrl's RTL in Icarus through ngspice's d_cosim (`make cosim`,
   benches/control.spice): test_en moves the comparator from the channel to the test bus through
   it, and the sequence checks its selects, trip and valid in every cycle. A tester code held on

@@ -45,7 +45,7 @@ middle code with trim_load and sel_cal is left open (README, section Offset trim
 | Clock | 20 MHz, phi1 at least 20 ns, edges from a kit buffer (sg13g2_buf_2) |
 | Bias | 10 uA into ibias |
 | Channel source | 1 kOhm a line (the shunt amplifier's output) |
-| Test-bus source | 2 kOhm and 2 pF a line (pad, bus wiring and the other channels' off switches) |
+| Test-bus source | 2 kOhm and 2 pF a line (pad, bus wiring and the other channels' off switches). Each level is applied in the hold phase at least 40 ns before its sampling clk fall, or held for two periods with the second decision read. A level moved by 300 mV at the start of tracking leaves the next decision at 2 mV wrong. |
 | Load | one kit flip-flop D input and 20 fF of wire on each of q and qb |
 
 Every figure below holds under these conditions. A higher source impedance on the test bus slows
@@ -64,14 +64,16 @@ runs `signoff run` on signoff/comparator.toml and signoff/core.toml, except wher
 named. The source says what was simulated: the extracted core is the drawn sampler, preamplifier and
 StrongARM as Magic extracts them (capacitance only, parallel fingers joined), with the phase generator, bias and SR latch as
 schematics with kit junction areas and estimated wire loads. The specification sets cm_shift,
-supply_shift, noise, power and testbus_agreement on the schematic; we run them on the extracted
-core as well, which is the stricter test. The margin is the distance to the limit.
+supply_shift, noise, power and testbus_agreement on the schematic. We run them on the extracted
+core instead, and for noise the schematic gives the higher figure (README, section Results). The
+margin is the distance to the limit.
 
 | Row | Specification | Worst figure | Corner | Margin | Source | Run |
 |---|---|---|---|---|---|---|
 | Offset sigma before trim | at most 5 mV | 1.79 mV | fast_cold (1.45 to 1.79 over the corners) | 3.21 mV | extracted core, 30 mismatch samples a corner | offset |
 | Offset sigma, stretch | 3 mV | 1.79 mV | fast_cold | 1.21 mV | extracted core, 30 samples a corner | offset |
 | Delay, latch_clk to q at 2 mV beyond the threshold | at most 3 ns | 1.74 ns | slow_hot (1.40 at slow_cold) | 1.26 ns | extracted core, both edges at 0.2 and 0.5 V after 300 mV of the other sign | delay |
+| clk fall to q at 2 mV beyond the threshold (own row) | at most 6.5 ns, q's input delay in cmp_ctrl's constraint | 6.25 ns | slow_hot (5.99 at slow_cold) | 0.25 ns | extracted core, the later of both edges at 0.2 and 0.5 V after 300 mV of the other sign, clk at the pin after sg13g2_buf_2 | delay |
 | Threshold shift over 0.2 to 0.5 V common mode | at most 1.5 mV | 0.112 mV | typical, sample 6 of 6 | 1.39 mV | extracted core, mismatch samples | cm_shift |
 | Threshold shift under a 60 mVpp supply square wave | at most 2 mV | 0.150 mV | slow_hot, sample 1 of 4 | 1.85 mV | extracted core, edges at four phases, mismatch samples | supply |
 | Input-referred noise at 125 C | at most 0.8 mV rms | 0.321 mV | fast_cold at 125 C | 0.479 mV | estimate from .noise of three frozen phases plus sampled kT/C, extracted core | noise |

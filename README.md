@@ -33,7 +33,7 @@ offset trim, which is built and drawn on a branch but not yet in the core (secti
 | clk | in | 20 MHz clock, high to track, the decision follows its falling edge |
 | ibias | in | 10 uA bench current into the pin |
 | sel_chan, sel_bus | in | static selects, never both high, both low for one period at a change |
-| q, qb | out | decision, q = 1 when inp - inn exceeds the threshold. At 2 mV beyond the threshold the later q edge comes 6.25 ns after the clk fall at slow_hot and 5.99 ns at slow_cold (delay bench, extracted core, CI run of RUN). q comes later for smaller inputs (datasheet, Delay against overdrive). |
+| q, qb | out | decision, q = 1 when inp - inn exceeds the threshold. At 2 mV beyond the threshold the later q edge comes 6.25 ns after the clk fall at slow_hot and 5.99 ns at slow_cold (delay bench, extracted core, CI run of e09168d). q comes later for smaller inputs (datasheet, Delay against overdrive). |
 
 The control logic cmp_ctrl (rtl/cmp_ctrl.sv) sits beside the comparator in the channel's digital
 block and drives its selects.
@@ -401,7 +401,7 @@ selects low and the first decision on the new path.
   corner at a time, and reads the detailed router's violation count. flow/constraint.sdc has q
   arrive 6.5 ns after the clk fall, which the row clk_to_q holds the comparator to. The worst setup
   path is trim_in's 10 ns bound (9.13 ns of slack at the slow corner), and the paths from q keep
-  16.75 ns (flow, CI run of RUN).
+  16.75 ns (flow, CI run of e09168d).
 - function_long co-simulates cmp_ctrl's RTL in Icarus through ngspice's d_cosim (`make cosim`,
   benches/control.spice): test_en moves the comparator from the channel to the test bus through
   it, and the sequence checks its selects, trip and valid in every cycle. A tester code held on
@@ -546,7 +546,8 @@ LVS fault:
 ## Run time
 
 Every run below is `.ci/run` in a fresh clone with ../shared beside it and an empty HOME, timed
-with `time` on the same machine: 8 cores (AMD EPYC, one thread a core). CPU minutes are user plus
+with `time` on one machine, 8 cores (AMD EPYC, one thread a core), except the run of e09168d
+(below). CPU minutes are user plus
 sys. Experiments of one to four ngspice processes ran beside the run of 771e153 for part of its
 time, which lengthens its wall time more than its CPU minutes. Nothing else ran beside the run of
 c5d08b7. One ngspice process of a trim experiment ran beside the run of b0b7aad, and nothing beside
@@ -561,10 +562,24 @@ gave the same figures.
 | b0b7aad, this release | 14.5 min | 84.4 CPU-min (83.5 user, 0.9 sys) | comparator and core SIGNOFF PASS |
 | 405fb82, this release | 13.4 min | 78.3 CPU-min (77.5 user, 0.8 sys) | comparator and core SIGNOFF PASS |
 | 29d4655, this release | 13.6 min | 78.7 CPU-min (77.9 user, 0.8 sys) | comparator and core SIGNOFF PASS |
+| e09168d, this release, another machine | 16.6 min | 97.9 CPU-min (96.9 user, 1.0 sys) | comparator and core SIGNOFF PASS |
 
 This release takes 33.7% of the CPU of 771e153 (405fb82, with nothing beside it), with the joined
 extraction, the calibration's logic benches and one more planted fault. The results above and the
-datasheet name the run of b0b7aad, whose figures the run of 405fb82 repeats exactly.
+datasheet name the run of b0b7aad, whose figures the run of 405fb82 repeats exactly. The run of
+e09168d repeats them to every digit that the results and the datasheet print, and adds clk_to_q.
+
+The run of e09168d ran in a later session on a machine that also reports 8 AMD EPYC cores, with
+nothing beside it, so its CPU minutes are not compared with the rows above. At 97.9 CPU-minutes a
+machine with 2 cores needs about 49 minutes of wall time. The only work that the change adds to a
+run is the clk fall measure in the delay bench's four long transients. On that machine the delay
+bench at slow_hot (`signoff sim`, one thread) took 49.0 to 53.3 CPU-seconds in four runs before
+the change and 54.0 to 58.8 in five after it. Its two decks, run directly side by side with each
+pinned to a core, took 51.0 to 67.0 CPU-seconds without the measure and 54.7 to 66.6 with it
+(three runs each). The first pair puts the measure at about 5 CPU-seconds a run and the second
+finds it smaller than the machine's spread, so the two delay runs of CI gain 10 CPU-seconds at
+most.
+
 On branch trim-in-core, measured a run at a time, the calibration bench took 4.5 CPU-minutes a
 sample (two samples, and as much again for its fault), the two trim benches about 21 s a sample
 (24 samples, and 2 minutes for the trim fault), and the trim's devices made a run of the offset

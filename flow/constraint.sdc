@@ -14,8 +14,8 @@ set_load 0.01 [all_outputs]
 # COMPARATOR DECISION
 # q comes from the SR latch and then holds for a full period, so it is launched by the falling
 # edge and captured at the next rising one. The delay bench gives 6.25 ns from the clk fall to the
-# later q edge at slow_hot, 2 mV beyond the threshold, and its row clk_to_q holds it within this
-# -max. q comes later for smaller inputs.
+# later q edge at slow_hot, 2 mV beyond the threshold (extracted core), and its row clk_to_q holds
+# it within this -max. q comes later for smaller inputs.
 set_input_delay -clock clk -clock_fall -max 6.5 [get_ports q]
 set_input_delay -clock clk -clock_fall -min 0.5 [get_ports q]
 

@@ -24,11 +24,10 @@ bdecision decision vss v = v(held) + standin_hysteresis * (v(state_old) / v(vdd)
 xstrongarm latch_clk decision outp outn vdd vss standin_strongarm
 
 * CLOCKS
-* The phase delay is an RC that reaches half of vdd after R C ln 2, squared up again; 1 ps at the
-* least, as a capacitor of 0 F is refused
+* The phase delay is an RC that reaches half of vdd after R C ln 2, squared up again
 bphase phase_in vss v = v(vdd) - v(clk)
 rphase phase_in phase_ramp 1k
-cphase phase_ramp vss {max(standin_phase_delay, 1e-12) / (1000 * 0.693147)}
+cphase phase_ramp vss {standin_phase_delay / (1000 * 0.693147)}
 blatch latch_clk vss v = min(v(vdd) - v(clk), v(vdd) * 0.5 * (1 + tanh((v(phase_ramp) - 0.5 * v(vdd)) / 0.005)))
 bphi1a phi1a vss v = v(clk)
 bphi2 phi2 vss v = v(vdd) - v(clk)

@@ -545,15 +545,14 @@ LVS fault:
 
 ## Run time
 
-Every run below is `.ci/run` in a fresh clone with ../shared beside it and an empty HOME, timed
-with `time` on one machine, 8 cores (AMD EPYC, one thread a core), except the run of e09168d
-(below). CPU minutes are user plus
-sys. Experiments of one to four ngspice processes ran beside the run of 771e153 for part of its
-time, which lengthens its wall time more than its CPU minutes. Nothing else ran beside the run of
-c5d08b7. One ngspice process of a trim experiment ran beside the run of b0b7aad, and nothing beside
-the runs of 405fb82 and 29d4655. 405fb82 differs from b0b7aad only in documents and the pending
-list's text, and 29d4655 also drops the kit-cell netlist that CI built and no bench read; both
-gave the same figures.
+Every run below is `.ci/run` in a fresh clone with ../shared beside it and an empty HOME, timed with
+`time` on one machine, 8 cores (AMD EPYC, one thread a core), except the run of e09168d (below). CPU
+minutes are user plus sys. Experiments of one to four ngspice processes ran beside the run of
+771e153 for part of its time, which lengthens its wall time more than its CPU minutes. Nothing else
+ran beside the run of c5d08b7. One ngspice process of a trim experiment ran beside the run of
+b0b7aad, and nothing beside the runs of 405fb82 and 29d4655. 405fb82 differs from b0b7aad only in
+documents and the pending list's text, and 29d4655 also drops the kit-cell netlist that CI built and
+no bench read; both gave the same figures.
 
 | Commit | Wall | CPU | Verdicts |
 |---|---|---|---|

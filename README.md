@@ -546,13 +546,13 @@ LVS fault:
 ## Run time
 
 Every run below is `.ci/run` in a fresh clone with ../shared beside it and an empty HOME, timed with
-`time` on one machine, 8 cores (AMD EPYC, one thread a core), except the run of e09168d (below). CPU
-minutes are user plus sys. Experiments of one to four ngspice processes ran beside the run of
-771e153 for part of its time, which lengthens its wall time more than its CPU minutes. Nothing else
-ran beside the run of c5d08b7. One ngspice process of a trim experiment ran beside the run of
-b0b7aad, and nothing beside the runs of 405fb82 and 29d4655. 405fb82 differs from b0b7aad only in
-documents and the pending list's text, and 29d4655 also drops the kit-cell netlist that CI built and
-no bench read; both gave the same figures.
+`time` on one machine, 8 cores (AMD EPYC, one thread a core), except the runs of e09168d and 736af84
+(below). CPU minutes are user plus sys. Experiments of one to four ngspice processes ran beside the
+run of 771e153 for part of its time, which lengthens its wall time more than its CPU minutes.
+Nothing else ran beside the run of c5d08b7. One ngspice process of a trim experiment ran beside the
+run of b0b7aad, and nothing beside the runs of 405fb82 and 29d4655. 405fb82 differs from b0b7aad
+only in documents and the pending list's text, and 29d4655 also drops the kit-cell netlist that CI
+built and no bench read; both gave the same figures.
 
 | Commit | Wall | CPU | Verdicts |
 |---|---|---|---|
@@ -562,11 +562,13 @@ no bench read; both gave the same figures.
 | 405fb82, this release | 13.4 min | 78.3 CPU-min (77.5 user, 0.8 sys) | comparator and core SIGNOFF PASS |
 | 29d4655, this release | 13.6 min | 78.7 CPU-min (77.9 user, 0.8 sys) | comparator and core SIGNOFF PASS |
 | e09168d, this release, another machine | 16.6 min | 97.9 CPU-min (96.9 user, 1.0 sys) | comparator and core SIGNOFF PASS |
+| 736af84, this release, the same other machine | 16.0 min | 95.1 CPU-min (94.2 user, 1.0 sys) | comparator and core SIGNOFF PASS |
 
 This release takes 33.7% of the CPU of 771e153 (405fb82, with nothing beside it), with the joined
 extraction, the calibration's logic benches and one more planted fault. The results above and the
 datasheet name the run of b0b7aad, whose figures the run of 405fb82 repeats exactly. The run of
 e09168d repeats them to every digit that the results and the datasheet print, and adds clk_to_q.
+736af84 changes only a test stand-in, comments and this text, and its run gave the same figures.
 
 The run of e09168d ran in a later session on a machine that also reports 8 AMD EPYC cores, with
 nothing beside it, so its CPU minutes are not compared with the rows above. At 97.9 CPU-minutes a
